@@ -59,13 +59,11 @@ rs1p s1p vcm 10meg
 rs1n s1n vcm 10meg
 rs2p s2p vcm 10meg
 rs2n s2n vcm 10meg
-rc1p c1 o1p 10meg
-rc1n c1 o1n 10meg
-ec1 c1ref 0 vol='3*v(ib1)-2*v(vcm)'
+* Tie each CMFB node to the SC CMFB's own steady state, vbias + vocm - vcm, through one resistor,
+* so that the common-mode error read here is the circuit's, not a divider's.
+ec1 c1ref 0 vol='v(ib1) + (v(o1p) + v(o1n))/2 - v(vcm)'
 rc1 c1 c1ref 10meg
-rc2p c2 o2p 10meg
-rc2n c2 o2n 10meg
-ec2 c2ref 0 vol='3*v(ib2)-2*v(vcm)'
+ec2 c2ref 0 vol='v(ib2) + (v(o2p) + v(o2n))/2 - v(vcm)'
 rc2 c2 c2ref 10meg
 
 .control
@@ -80,12 +78,8 @@ foreach phase 1 2
   op
   let cm1 = 1000*abs((v(o1p) + v(o1n))/2 - v(vcm))
   let cm2 = 1000*abs((v(o2p) + v(o2n))/2 - v(vcm))
-  let gmrz1 = 8*@m.xint1.xota.xm6p1.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xint1.xota.xm8p.msky130_fd_pr__pfet_01v8_lvt[gds]
-  let gmrz2 = 4*@m.xint2.xota.xm6p1.msky130_fd_pr__pfet_01v8_lvt[gm]/@m.xint2.xota.xm8p.msky130_fd_pr__pfet_01v8_lvt[gds]
   echo "cm1_error_ph{$phase}_mv = $&cm1"
   echo "cm2_error_ph{$phase}_mv = $&cm2"
-  echo "gm6_rz1_ph{$phase} = $&gmrz1"
-  echo "gm6_rz2_ph{$phase} = $&gmrz2"
   * Read the margin only at the intended common mode
   if cm1 < 10 & cm2 < 10
     alter vp1p acmag = 1

@@ -5,8 +5,12 @@
 * Set bias diode, tail and sinks
 * Units are W 1 / L 2 at 0.4 uA, so every current is a count of them.
 xmb ib ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bias diode, one unit at 0.4 uA
-xmt1 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail 0.8 uA, two units
+xmt1 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail 2.4 uA, six units: gm1 keeps GBW with Cc 1.5 pF
 xmt2 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt3 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt4 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt5 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt6 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7p1 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 2 uA, five units; the CMFB moves c1 about vbias
 xm7p2 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7p3 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,15 +24,31 @@ xm7n5 on c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps
 
 * Set input pair
 * sp drives xn, so op falls when sp rises and the integrator's feedback is negative.
-xm1p xn sp tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ gm/ID 23 at 0.4 uA; lvt keeps the tail above 0.1 V at ss_cold
-xm1n xp sn tail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Four units a side form two ABBA quads in the layout.
+xm1p1 xn sp tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 23 at 1.2 uA; 12 um2 a side for flicker; lvt keeps the tail above 0.1 V at ss_cold
+xm1p2 xn sp tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1p3 xn sp tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1p4 xn sp tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n1 xp sn tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n2 xp sn tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n3 xp sn tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm1n4 xp sn tail vssa sky130_fd_pr__nfet_01v8_lvt w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Set first-stage loads
 * Diodes hold the common mode at V_A; the cross pair at 0.86 of the diode lifts the differential gain.
-xm3p xp xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ diode
-xm3n xn xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.32 as=0.32 pd=2.82 ps=2.82
-xm4p xp xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5 $ cross pair
-xm4n xn xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+* Three units a side at the first cut's density, so V_A stays put as the current rises.
+xm3p1 xp xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.32 as=0.32 pd=2.82 ps=2.82 $ diode
+xm3p2 xp xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xm3p3 xp xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xm3n1 xn xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xm3n2 xn xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xm3n3 xn xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.12 l=1 ad=0.32 as=0.32 pd=2.82 ps=2.82
+xm4p1 xp xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5 $ cross pair
+xm4p2 xp xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+xm4p3 xp xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+xm4n1 xn xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+xm4n2 xn xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
+xm4n3 xn xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.28 as=0.28 pd=2.5 ps=2.5
 
 * Set second stage
 * Units are W 1.42 / L 1 at 0.25 uA, equal to the replica's M11, so ra tracks V_A.
@@ -51,10 +71,15 @@ xm6n8 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=
 
 * Set nulling resistors and Miller capacitors
 * M8 runs in triode at zero drain current; its well is the replica's V_A node.
-xm8p xp ibr zp ra sky130_fd_pr__pfet_01v8_lvt w=4.6 l=1 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ Rz = (Cc + CL)/(gm6 Cc) at CL 1.25 pF
-xm8n xn ibr zn ra sky130_fd_pr__pfet_01v8_lvt w=4.6 l=1 ad=1.33 as=1.33 pd=9.78 ps=9.78
-xccp zp op sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cc 0.5 pF, GBW 3 MHz with gm1 9.4 uS
-xccn zn on sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xm8p xp ibr zp ra sky130_fd_pr__pfet_01v8_lvt w=11.7 l=1 ad=3.39 as=3.39 pd=23.98 ps=23.98 $ Rz = (Cc + CL)/(gm6 Cc), CL about 1 pF in both phases
+xm8n xn ibr zn ra sky130_fd_pr__pfet_01v8_lvt w=11.7 l=1 ad=3.39 as=3.39 pd=23.98 ps=23.98
+* Cc is three 0.5 pF units a side; folded thermal noise falls as 1/Cc.
+xccp1 zp op sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cc 1.5 pF, GBW 3.5 MHz with gm1 33 uS
+xccp2 zp op sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccp3 zp op sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn1 zn on sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn2 zn on sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xccn3 zn on sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * Set replica
 * M11 sits at M6's current density, so ra equals V_A; M10 sets V_SG8.
@@ -68,11 +93,6 @@ xmcb ib enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 xmcc c1 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sinks off
 xmcr ra en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica well to the rail
 
-* Load wires
-cw_xp xp vssa 5f
-cw_xn xn vssa 5f
-cw_op op vssa 15f
-cw_on on vssa 15f
 .ends ota1
 
 .subckt int1_switch a b on off vdda vssa
@@ -101,16 +121,34 @@ xota s1p s1n o1p o1n xp xn c1 ib ibr ra en enb vdda vssa ota1
 * Sample input on bottom plates
 xsip inp d1p ph1d ph1db vdda vssa int1_switch
 xsin inn d1n ph1d ph1db vdda vssa int1_switch
-xcsp tp d1p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Cs1 1 pF: kT/C sets the noise floor
-xcsn tn d1n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+* Cs1 is two 0.5 pF units a side, the unit of Cc, in the common-centroid array of the layout.
+xcsp1 tp d1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cs1 1 pF: kT/C sets the noise floor
+xcsp2 tp d1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn1 tn d1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcsn2 tn d1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 xstp tp vcm ph1 ph1b vdda vssa int1_switch
 xstn tn vcm ph1 ph1b vdda vssa int1_switch
 
 * Integrate onto Ci1
 xsgp tp s1p ph2 ph2b vdda vssa int1_switch
 xsgn tn s1n ph2 ph2b vdda vssa int1_switch
-xcip s1p f1p sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57 $ Ci1 4 pF: a1 = b1 = 0.25
-xcin s1n f1n sky130_fd_pr__cap_mim_m3_1 w=44.57 l=44.57
+* Ci1 is eight 0.5 pF units a side in the same array.
+xcip1 s1p f1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Ci1 4 pF: a1 = b1 = 0.25
+xcip2 s1p f1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip3 s1p f1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip4 s1p f1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip5 s1p f1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip6 s1p f1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip7 s1p f1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcip8 s1p f1p sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin1 s1n f1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin2 s1n f1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin3 s1n f1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin4 s1n f1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin5 s1n f1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin6 s1n f1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin7 s1n f1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+xcin8 s1n f1n sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 
 * Equalise load between phases
 * Holding in ph1, ota1 drives less than in ph2; this cap puts the output pole where Rz was set.
@@ -142,14 +180,4 @@ xpop o1p vcm preset presetb vdda vssa int1_switch
 xpon o1n vcm preset presetb vdda vssa int1_switch
 xpc c1 ib preset presetb vdda vssa int1_switch
 
-* Load wires
-cw_d1p d1p vssa 60f
-cw_d1n d1n vssa 60f
-cw_tp tp vssa 15f
-cw_tn tn vssa 15f
-cw_s1p s1p vssa 15f
-cw_s1n s1n vssa 15f
-cw_f1p f1p vssa 150f
-cw_f1n f1n vssa 150f
-cw_c1 c1 vssa 10f
 .ends int1

@@ -37,8 +37,8 @@ xm6n4 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.38 l=1 ad=0.4 as=0.4 pd=3.
 
 * Set nulling resistors and Miller capacitors
 * M8 runs in triode at zero drain current; its well is the replica's V_A node.
-xm8p xp ibr zp ra sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18 $ Rz = (Cc + CL)/(gm6 Cc) at CL 0.6 pF
-xm8n xn ibr zn ra sky130_fd_pr__pfet_01v8_lvt w=1.3 l=1 ad=0.38 as=0.38 pd=3.18 ps=3.18
+xm8p xp ibr zp ra sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1 ad=0.36 as=0.36 pd=3.06 ps=3.06 $ Rz = (Cc + CL)/(gm6 Cc), CL about 0.55 pF in both phases
+xm8n xn ibr zn ra sky130_fd_pr__pfet_01v8_lvt w=1.24 l=1 ad=0.36 as=0.36 pd=3.06 ps=3.06
 xccp zp op sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08 $ Cc 0.35 pF, GBW 3 MHz with gm1 6.9 uS
 xccn zn on sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08
 

@@ -1,94 +1,0 @@
-Iglarn Rz replica operating point
-.param ph1on=0
-
-* Supplies and bench references
-vdda vdda 0 {vdd}
-vssa vssa 0 0
-vcm vcm_source 0 0.9
-rvcm vcm_source vcm 100
-cvcm vcm 0 10p
-vrefp refp_source 0 1.3
-rrefp refp_source refp 100
-crefp refp 0 10p
-vrefn refn_source 0 0.5
-rrefn refn_source refn 100
-crefn refn 0 10p
-vinp inp_source 0 0.9
-rinp inp_source inp 1k
-vinn inn_source 0 0.9
-rinn inn_source inn 1k
-
-* Hold the phases
-ven en 0 {vdd}
-vrst rst 0 0
-vrstb rstb 0 {vdd}
-vph1 ph1 0 {vdd*ph1on}
-vph1b ph1b 0 {vdd*(1-ph1on)}
-vph1d ph1d 0 {vdd*ph1on}
-vph1db ph1db 0 {vdd*(1-ph1on)}
-vph2 ph2 0 {vdd*(1-ph1on)}
-vph2b ph2b 0 {vdd*ph1on}
-vph2d ph2d 0 {vdd*(1-ph1on)}
-vph2db ph2db 0 {vdd*ph1on}
-vbit bit 0 {vdd}
-vbitb bitb 0 0
-vphc phc 0 0
-
-* Place blocks with their real loads
-xbias vdda vssa en ib1 ib2 ibr1 ibr2 ibias
-xint1 inp inn d1p d1n o1p o1n f1p f1n s1p s1n c1 vcm ib1 ibr1 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
-+ rst rstb en vdda vssa int1
-xint2 o1p o1n d2p d2n o2p o2n f2p f2n s2p s2n c2 vcm ib2 ibr2 ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
-+ rst rstb en vdda vssa int2
-xcomp o2p o2n phc qbit qbitb vdda vssa comp
-xdac bit bitb ph2d ph2db refp refn d1p d1n d2p d2n vdda vssa refsw
-
-* Close each loop between o and f
-vp1p f1p o1p dc 0 ac 0
-vp1n f1n o1n dc 0 ac 0
-ip1p 0 o1p dc 0 ac 0
-ip1n 0 o1n dc 0 ac 0
-vp2p f2p o2p dc 0 ac 0
-vp2n f2n o2n dc 0 ac 0
-ip2p 0 o2p dc 0 ac 0
-ip2n 0 o2n dc 0 ac 0
-
-* Give the summing and CMFB nodes a DC point
-* 10 MOhm, not 1 TOhm: switch leakage through 1 TOhm pulled int1's outputs to 0.28 V at tt.
-rs1p s1p vcm 10meg
-rs1n s1n vcm 10meg
-rs2p s2p vcm 10meg
-rs2n s2n vcm 10meg
-rc1p c1 o1p 10meg
-rc1n c1 o1n 10meg
-ec1 c1ref 0 vol='3*v(ib1)-2*v(vcm)'
-rc1 c1 c1ref 10meg
-rc2p c2 o2p 10meg
-rc2n c2 o2n 10meg
-ec2 c2ref 0 vol='3*v(ib2)-2*v(vcm)'
-rc2 c2 c2ref 10meg
-
-.control
-set num_threads=1
-op
-* Print headroom and tracking of each replica
-let gate1 = v(ibr1)
-let gate2 = v(ibr2)
-let va1 = v(xint1.ra)
-let va2 = v(xint2.ra)
-let rz1 = 1/@m.xint1.xota.xm8p.msky130_fd_pr__pfet_01v8_lvt[gds]
-let rz2 = 1/@m.xint2.xota.xm8p.msky130_fd_pr__pfet_01v8_lvt[gds]
-let gm6rz1 = 8*@m.xint1.xota.xm6p1.msky130_fd_pr__pfet_01v8_lvt[gm]*rz1
-let gm6rz2 = 4*@m.xint2.xota.xm6p1.msky130_fd_pr__pfet_01v8_lvt[gm]*rz2
-let rz1_kohm = rz1/1e3
-let rz2_kohm = rz2/1e3
-echo "m8_gate1_v = $&gate1"
-echo "m8_gate2_v = $&gate2"
-echo "va1_v = $&va1"
-echo "va2_v = $&va2"
-echo "rz1_kohm = $&rz1_kohm"
-echo "rz2_kohm = $&rz2_kohm"
-echo "gm6_rz1 = $&gm6rz1"
-echo "gm6_rz2 = $&gm6rz2"
-.endc
-.end
