@@ -123,8 +123,8 @@ xsrn s2n o2n rst rstb vdda vssa int2_switch
 * Sense output common mode
 xcmp o2p c2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ Ccm 53 fF
 xcmn o2n c2 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xcwp wtp wbp sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4 $ switched 25 fF
-xcwn wtn wbn sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xcwp wtp wbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ switched 53 fF: switch charge on 25 fF held the output CM 33 mV high at ff_hot
+xcwn wtn wbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xw1p wtp vcm ph1 ph1b vdda vssa int2_switch
 xw1n wtn vcm ph1 ph1b vdda vssa int2_switch
 xw2p wbp ib ph1 ph1b vdda vssa int2_switch

@@ -13,8 +13,8 @@ module seq (
     output logic dout
 );
 
-    // Count from the second synchroniser edge: rst falls on edge 11 after en, valid on edge 31
-    localparam int RESET_CYCLES   = 8;
+    // Count from the second synchroniser edge: rst falls on edge 9 after en, valid on edge 29
+    localparam int RESET_CYCLES   = 6;
     localparam int DISCARD_CYCLES = 20;
 
     logic [1:0] synchroniser;
