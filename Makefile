@@ -26,5 +26,10 @@ test: rtl
 	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
 
+# Run each block's shortest bench once at the crossing corners, outside CI
+.PHONY: crossings
+crossings: rtl
+	$(PYTHON) crossings/report.py
+
 clean:
 	rm -rf build

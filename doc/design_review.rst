@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice: once before design, and once more by reading the plan and the specification after the first cut had begun. Each row gives the failing case, its severity, the fix taken and what covers it in this project. Severity is *blocking* where the case would have failed a row, *risk* where it would have put a row at risk, and *minor* otherwise.
+The plan was reviewed twice before design was finished: once before design, and once more by reading the plan and the specification after the first cut had begun. The landed first cut was then reviewed with its netlists, benches and figures. Each row gives the failing case, its severity, the fix taken and what covers it in this project. Severity is *blocking* where the case would have failed a row, *risk* where it would have put a row at risk, and *minor* otherwise.
 
 First review
 ------------
@@ -74,7 +74,7 @@ First review
      - One fixed Rz cannot sit on the output pole in both phases.
      - minor
      - A MIM capacitor switched onto each output in ph1 evens the load (0.3 pF in int1, 0.45 pF in int2).
-     - pm rows in both phases; the printed pole of each phase is not built yet
+     - pm rows in both phases; zero_pole1_ph1 to zero_pole2_ph2 (noise bench) hold zero/pole within 0.8 to 1.25
 
 Second review
 -------------
@@ -112,4 +112,4 @@ Second review
      - The zero sits on the output pole in ph2 only.
      - risk
      - The ph1 load is evened with a switched MIM capacitor, as in row 12 above.
-     - pm rows; the printed pole and zero of each phase are not built yet
+     - pm rows; zero_pole1_ph1 to zero_pole2_ph2 (noise bench, ``tests/test_noise.py``)

@@ -18,6 +18,12 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **int2's output CM missed the bench's check at ff_hot.** The loop-gain bench requires the output CM within 10 mV of vcm before it reads a margin. It read 12.5 mV at ff_hot because M6 (0.64 µA) and the M7 sinks (0.6 µA) were not matched. M7 is now 7% wider. The margin of this check is still thin at ss_cold (9.4 mV for int1, 9.6 mV for int2).
 
+**ota1's thermal noise missed its budget at Cc 1 pF.** The noise bench (`benches/noise.sp`, ota1 placed from its own file) gave a 46 to 56 nV/√Hz floor, and with Cc doubled to 1 pF and the first stage doubled to keep GBW the folded thermal part came to 10.6 µV at tt against the 10.5 µV budget. The first-stage loads, not the pair, set most of the floor, and the folded part scales as kT·β/Cc times that excess. Cc is now three 0.5 pF units a side (1.5 pF), with the tail, pair and loads at 1.5 times the first cut's units (tail 2.4 µA): 7.7 µV thermal and 10.5 µV flicker at tt, 6.4 to 8.9 µV and 10.4 to 11.8 µV over the corners, with the loads and M6 still at L 1.
+
+**The zero fell off the pole with the larger Cc.** With Cc at 1.5 pF, gm6·Rz must be 1 + CL/Cc, about 1.66, and M8 at the first cut's scaling left zero/pole at 0.76 at ss_cold. M8 is now 11.7 µm (ota1), which puts zero/pole at 0.90 to 1.13 over the corners and both phases; ota2's M8 went from 1.3 to 1.24 µm for 0.91 to 1.17.
+
+**wake_up had 11% margin.** At ff_hot the preset holds each output CM at vcm while rst is high, and after release the SC CMFB settles it 11 mV (int1) and 33 mV (int2) higher, so the first sample inside ±20 mV came one ph1 after rst fell, at 44.55 µs. int2's CM offset came from switch charge on its 25 fF switched CMFB capacitor, now 53 fF as in int1. rst alone fell up to 43 µs after en, 14% short of the limit, so the sequencer now holds rst for 6 cycles instead of 8 (rst 8 to 9 cycles after en, 23 µs of reset against 4 µs for the bias): 36.7 µs at ff_hot.
+
 ## Measurements
 
 **Settling step read 0.73 V.** The step bench's figure took its initial value at the rising edge of ph2. The ph2 kick moves the output 1 V differential within 5 ns of that edge, so the step looked 0.33 V larger. The initial value is now taken 5 ns before the edge.
