@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iglarn.toml
 CORNER ?= tt
 
-.PHONY: all rtl tables sine test signoff clean
+.PHONY: all rtl tables sine test signoff clean layout layout-plot
 
 # Run the sine bench at tt and plot its spectrum
 all: sine
@@ -14,6 +14,14 @@ rtl: build/rtl/seq.vvp
 build/rtl/seq.vvp: rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s seq_cosim -o $@ $<
+
+# Draw int1; the script is quick, so it always runs
+layout:
+	$(PYTHON) layout/int1.py --out build/gds/int1.gds
+
+# Plot the drawn int1 for the documents
+layout-plot: layout
+	$(PYTHON) layout/plot_int1.py build/gds/int1.gds doc/int1_layout.png
 
 tables:
 	$(PYTHON) sizing/characterize.py

@@ -28,6 +28,8 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **Settling step read 0.73 V.** The step bench's figure took its initial value at the rising edge of ph2. The ph2 kick moves the output 1 V differential within 5 ns of that edge, so the step looked 0.33 V larger. The initial value is now taken 5 ns before the edge.
 
+**The offset read in reset was too small.** With rst high the CMFB preset ties o1p and o1n to vcm through switches of a few kΩ, which cut ota1's loop gain in reset to 0.8 to 2.6, so the summing nodes held only 0.45 to 0.72 of the offset (sigma 2.0 mV over 20 samples at tt). The offset bench now measures that share from two AC current injections at int1's terminals and divides it out (sigma 3.6 mV). The same 20 seeds with ota1 in a 10 MΩ unity loop and rst low, in a deck that was not kept, agreed within 2.7%.
+
 **Tian's formula.** The double-injection formula T = (Tv·Ti - 1)/(Tv + Ti + 2), with the sign of Ti as used in `benches/post/loopgain.py`, was checked against a transconductor loop whose loaded loop gain was solved by hand, in ngspice and in `tests/test_loopgain.py`.
 
 ## Run time
