@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iglarn.toml
 CORNER ?= tt
 
-.PHONY: all rtl tables sine test signoff clean layout layout-plot
+.PHONY: all rtl tables sine test signoff clean layout layout-plot spread
 
 # Run the sine bench at tt and plot its spectrum
 all: sine
@@ -30,9 +30,16 @@ sine: rtl
 	signoff sim $(CONFIG) sine --corner $(CORNER) --out build/sine
 	$(PYTHON) benches/post/plot_spectrum.py build/sine/spec/sine/$(CORNER) doc/spectrum_$(CORNER).png
 
-test: rtl
+# Run the measurement tests, then every configuration in signoff/ whole
+CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do echo "make: signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# Print the spread of the sine figure for an ideal loop over the tone's start phase
+spread:
+	$(PYTHON) benches/post/spread.py
 
 # Run each block's shortest bench once at the crossing corners, outside CI
 .PHONY: crossings

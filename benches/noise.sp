@@ -55,9 +55,9 @@ set wr_singlescale
 op
 
 * Print operating point
-let gm6_1 = 8*@m.xota1.xm6p1.msky130_fd_pr__pfet_01v8_lvt[gm]
+let gm6_1 = 10*@m.xota1.xm6p1.msky130_fd_pr__pfet_01v8_lvt[gm]
 let gds8_1 = @m.xota1.xm8p.msky130_fd_pr__pfet_01v8_lvt[gds]
-let i6_1 = 8*@m.xota1.xm6p1.msky130_fd_pr__pfet_01v8_lvt[id]
+let i6_1 = 10*@m.xota1.xm6p1.msky130_fd_pr__pfet_01v8_lvt[id]
 let cgg_1 = 4*@m.xota1.xm1p1.msky130_fd_pr__nfet_01v8_lvt[cgg]
 let cc_1 = @c.xota1.xccp1.c1[capacitance] + @c.xota1.xccp2.c1[capacitance] + @c.xota1.xccp3.c1[capacitance]
 let cm_1 = (v(o1p) + v(o1n))/2

@@ -11,16 +11,18 @@ xmt3 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 p
 xmt4 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt5 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt6 tail ib vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm7p1 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 2 uA, five units; the CMFB moves c1 about vbias
+xm7p1 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink 2.4 uA, six units: the ph2 kick slews back through it; the CMFB moves c1 about vbias
 xm7p2 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7p3 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7p4 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7p5 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7p6 op c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7n1 on c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7n2 on c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7n3 on c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7n4 on c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm7n5 on c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7n6 on c1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Set input pair
 * sp drives xn, so op falls when sp rises and the integrator's feedback is negative.
@@ -52,7 +54,7 @@ xm4n3 xn xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.96 l=1 ad=0.28 as=0.28 pd=
 
 * Set second stage
 * Units are W 1.42 / L 1 at 0.25 uA, equal to the replica's M11, so ra tracks V_A.
-xm6p1 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42 $ 8 units of 0.25 uA: 5 x the loads' density, 2 uA
+xm6p1 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42 $ 10 units of 0.25 uA: 5 x the loads' density, 2.5 uA
 xm6p2 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 xm6p3 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 xm6p4 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
@@ -60,6 +62,8 @@ xm6p5 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=
 xm6p6 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 xm6p7 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 xm6p8 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
+xm6p9 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
+xm6p10 op xp vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 xm6n1 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 xm6n2 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 xm6n3 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
@@ -68,11 +72,13 @@ xm6n5 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=
 xm6n6 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 xm6n7 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 xm6n8 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
+xm6n9 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
+xm6n10 on xn vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1.42 l=1 ad=0.41 as=0.41 pd=3.42 ps=3.42
 
 * Set nulling resistors and Miller capacitors
 * M8 runs in triode at zero drain current; its well is the replica's V_A node.
-xm8p xp ibr zp ra sky130_fd_pr__pfet_01v8_lvt w=11.7 l=1 ad=3.39 as=3.39 pd=23.98 ps=23.98 $ Rz = (Cc + CL)/(gm6 Cc), CL about 1 pF in both phases
-xm8n xn ibr zn ra sky130_fd_pr__pfet_01v8_lvt w=11.7 l=1 ad=3.39 as=3.39 pd=23.98 ps=23.98
+xm8p xp ibr zp ra sky130_fd_pr__pfet_01v8_lvt w=14.6 l=1 ad=4.23 as=4.23 pd=29.78 ps=29.78 $ Rz = (Cc + CL)/(gm6 Cc), CL about 1 pF in both phases
+xm8n xn ibr zn ra sky130_fd_pr__pfet_01v8_lvt w=14.6 l=1 ad=4.23 as=4.23 pd=29.78 ps=29.78
 * Cc is three 0.5 pF units a side; folded thermal noise falls as 1/Cc.
 xccp1 zp op sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cc 1.5 pF, GBW 3.5 MHz with gm1 33 uS
 xccp2 zp op sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
