@@ -249,7 +249,7 @@ class Row:
 
 
 class Ring:
-    """Tap ring round a group of rows: p taps, or n taps in an n-well of the ring's own"""
+    """Tap ring round a group of rows, or round other rings: p taps, or n taps in an n-well of its own"""
 
     def __init__(self, kind, net, rows, pins_up=(), pins_down=()):
         self.kind, self.net, self.rows = kind, net, rows
@@ -257,6 +257,11 @@ class Ring:
         self.x0 = self.x1 = self.y0 = self.y1 = 0.0
 
     def span(self):
+        if all(isinstance(item, Ring) for item in self.rows):
+            # Keep 0.8 um clear of the inner rings' n-wells
+            self.x0 = min(ring.x0 for ring in self.rows) - 1.5
+            self.x1 = max(ring.x1 for ring in self.rows) + 1.5
+            return
         self.x0 = min(row.x0 for row in self.rows) - 1.6
         self.x1 = max(row.x1 for row in self.rows) + 1.6
 
@@ -486,10 +491,10 @@ def rows_of(ota, m8_width):
     tails, sinks, pairs = ota["tail"][0], ota["sink"][0], ota["pair"][0]
     diodes, crosses, seconds = ota["diode"][0], ota["cross"][0], ota["second"][0]
 
-    # Place sinks of both sides, tail and bias diode in one row, the bias diode in the middle
+    # Place sinks of both sides, tail and bias diode in one row, mirrored about the bias diode
     left = [unit("sink", "n", "std", "o1p" if k % 2 == 0 else "o1n", "c1", "vssa")
             for k in range(sinks)]
-    right = [unit("sink", "n", "std", MIRROR[device.left], "c1", "vssa") for device in reversed(left)]
+    right = [unit("sink", "n", "std", device.left, "c1", "vssa") for device in reversed(left)]
     tail = [unit("tail", "n", "std", "tail", "ib", "vssa") for _ in range(tails)]
     middle = tail[: tails // 2] + [unit("bias", "n", "std", "ib", "ib", "vssa")] + tail[tails // 2:]
     sink_row = Row([Mos("n", "std", 0.42, 0.15, "ib", "enb", "vssa")] + left + middle + right
@@ -531,14 +536,15 @@ def rows_of(ota, m8_width):
                   unit("m10", "p", "lvt", "ibr", "ibr", "ra"),
                   Mos("p", "lvt", m8_width, m8_length, "zn", "ibr", "xn")])
 
-    # Place switches: p side on the left, n side mirrored on the right, the shared one between
-    p_side = [("inp", "d1p", "ph1d", "ph1db"), ("tp", "vcm", "ph1", "ph1b"),
-              ("tp", "s1p", "ph2", "ph2b"), ("s1p", "o1p", "rst", "rstb"),
-              ("o1p", "eqp", "ph1", "ph1b"), ("wtp", "vcm", "ph1", "ph1b"),
-              ("wbp", "ib", "ph1", "ph1b"), ("wtp", "o1p", "ph2", "ph2b"),
-              ("wbp", "c1", "ph2", "ph2b"), ("o1p", "vcm", "preset", "presetb")]
-    n_side = [tuple(MIRROR.get(net, net) for net in switch) for switch in p_side]
-    switches = p_side + [("c1", "ib", "preset", "presetb")] + list(reversed(n_side))
+    # Place switches: p side on the left, outer plates' switches outermost, o1p's together;
+    # the n side is its mirror image, the shared one on the axis
+    p_side = [("c1", "wbp", "ph2", "ph2b"), ("wbp", "ib", "ph1", "ph1b"),
+              ("vcm", "wtp", "ph1", "ph1b"), ("wtp", "o1p", "ph2", "ph2b"),
+              ("o1p", "eqp", "ph1", "ph1b"), ("vcm", "o1p", "preset", "presetb"),
+              ("o1p", "s1p", "rst", "rstb"), ("s1p", "tp", "ph2", "ph2b"),
+              ("tp", "vcm", "ph1", "ph1b"), ("d1p", "inp", "ph1d", "ph1db")]
+    n_side = [(MIRROR.get(b, b), MIRROR.get(a, a), on, off) for a, b, on, off in reversed(p_side)]
+    switches = p_side + [("c1", "ib", "preset", "presetb")] + n_side
     n_devices = [Mos("n", "lvt", 1.0, 0.15, a, on, b) for a, b, on, off in switches]
     p_devices = [Mos("p", "lvt", 2.0, 0.35, a, off, b) for a, b, on, off in switches]
 
@@ -645,7 +651,8 @@ def via3_row(drawing, x, y, width):
 
 
 def align_switches(n_row, p_row):
-    """Put each switch's p device over its n device, keeping the gaps between threshold flavours"""
+    """Put each switch's p device over its n device, keeping the gaps between threshold flavours,
+    with the shared switch on the array's axis"""
     x = n_row.devices[0].x
     previous = None
     for n_device, p_device in zip(n_row.devices, p_row.devices):
@@ -656,6 +663,15 @@ def align_switches(n_row, p_row):
         previous = n_device
     for row in (n_row, p_row):
         row.x0, row.x1 = row.devices[0].x, x
+
+    # Shift both rows
+    shared = next(device for device in n_row.devices if (device.left, device.right) == ("c1", "ib"))
+    shift = snap(-(shared.x + shared.extent / 2))
+    for device in n_row.devices + p_row.devices:
+        device.x += shift
+    for row in (n_row, p_row):
+        row.x0 += shift
+        row.x1 += shift
 
 
 def build(m8_width=None):
@@ -677,13 +693,17 @@ def build(m8_width=None):
     ]
     for ring in rings:
         ring.span()
+    guard = Ring("p", "vssa", rings[:3], pins_up=("left", "right"))
+    guard.span()
+    rings.append(guard)
 
-    # Stack from the bottom: channels, rings and the rows inside them
-    plan = [("channel", 0), ("ring", rings[0]), ("row", sink), ("channel", 1), ("row", pair),
-            ("end", rings[0]), ("channel", 2), ("ring", rings[1]), ("row", load), ("channel", 3),
-            ("row", second), ("end", rings[1]), ("channel", 4), ("ring", rings[2]), ("row", rz),
-            ("end", rings[2]), ("channel", 5), ("ring", rings[3]), ("row", n_switch), ("end", rings[3]),
-            ("channel", 6), ("ring", rings[4]), ("row", p_switch), ("end", rings[4]), ("channel", 7)]
+    # Stack from the bottom: channels, rings and the rows inside them; the guard ring holds the OTA
+    plan = [("ring", guard), ("channel", 0), ("ring", rings[0]), ("row", sink), ("channel", 1),
+            ("row", pair), ("end", rings[0]), ("channel", 2), ("ring", rings[1]), ("row", load),
+            ("channel", 3), ("row", second), ("end", rings[1]), ("channel", 4), ("ring", rings[2]),
+            ("row", rz), ("end", rings[2]), ("end", guard), ("channel", 5), ("ring", rings[3]),
+            ("row", n_switch), ("end", rings[3]), ("channel", 6), ("ring", rings[4]), ("row", p_switch),
+            ("end", rings[4]), ("channel", 7)]
     capacitor_pins = []
     draw_capacitors = capacitors(ota, capacitor_pins)
 
