@@ -16,6 +16,17 @@ def test_ideal_second_order_bitstream():
     assert 76 < figure < 90
 
 
+def test_ideal_loop_holds_at_every_start_phase():
+    # An unweighted DC fit read 45 dB at some start phases of a 2048-cycle record
+    print("ideal loop over 16 start phases", flush=True)
+    figures = []
+    for step in range(16):
+        bits = ideal_modulator(tone(2048 + 20, 0.5, phase=2 * np.pi * step / 16))[20:]
+        figures.append(sqdr_db(2.0 * bits - 1.0, CLOCK_HZ, 250.0, 1e3))
+    assert min(figures) > 78
+    assert 82 < np.median(figures) < 87
+
+
 def test_white_noise_floor_is_exact():
     rng = np.random.default_rng(7)
     length, sigma = 4096, 1e-3

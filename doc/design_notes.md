@@ -28,6 +28,8 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **Settling step read 0.73 V.** The step bench's figure took its initial value at the rising edge of ph2. The ph2 kick moves the output 1 V differential within 5 ns of that edge, so the step looked 0.33 V larger. The initial value is now taken 5 ns before the edge.
 
+**main_tt read 64.1 dB on a record that holds 93 dB.** After the wake-up and clock changes the sine bench gave 64.1 dB with no wrong decision, its residual at -67 dBc in bins 0 to 3 and below -85 dBc in bins 4 to 8. The measurement fitted DC and the tone with equal weights and then windowed the residual, so the windowed DC that the loop's start and end states leave in a 2048-cycle record fell into the Blackman-Harris main lobe, bins 1 to 3. The same code read an ideal loop at 45.3 to 90.9 dB over 32 start phases of the tone. The fit is now weighted by the window: the ideal loop reads 79.9 to 91.8 dB (median 84.4) and the same transistor record 93.1 dB. `tests/test_spectrum.py` holds an ideal loop at 16 start phases above 78 dB, which the old fit fails.
+
 **The offset read in reset was too small.** With rst high the CMFB preset ties o1p and o1n to vcm through switches of a few kΩ, which cut ota1's loop gain in reset to 0.8 to 2.6, so the summing nodes held only 0.45 to 0.72 of the offset (sigma 2.0 mV over 20 samples at tt). The offset bench now measures that share from two AC current injections at int1's terminals and divides it out (sigma 3.6 mV). The same 20 seeds with ota1 in a 10 MΩ unity loop and rst low, in a deck that was not kept, agreed within 2.7%.
 
 **Tian's formula.** The double-injection formula T = (Tv·Ti - 1)/(Tv + Ti + 2), with the sign of Ti as used in `benches/post/loopgain.py`, was checked against a transconductor loop whose loaded loop gain was solved by hand, in ngspice and in `tests/test_loopgain.py`.
