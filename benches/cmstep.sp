@@ -1,8 +1,10 @@
 Iglarn common-mode step
 .include benches/stimulus.spice
 
-* Step vcm by 50 mV at 150 us, after valid
-vvcm vcm_source 0 pwl(0 0.9 150u 0.9 150.002u 0.95)
+* Step vcm by 50 mV at 120 us, after valid (113 us at tt)
+* Before int1 was drawn, both common modes settled within 0.1 mV in 14 cycles; the run ends
+* 20 cycles after the step.
+vvcm vcm_source 0 pwl(0 0.9 120u 0.9 120.002u 0.95)
 vinp inp_source 0 0.9
 vinn inn_source 0 0.9
 ven en 0 pwl(0 0 2u 0 2.002u {vdd})
@@ -10,7 +12,7 @@ ven en 0 pwl(0 0 2u 0 2.002u {vdd})
 .control
 set num_threads=1
 save xdut.v1p xdut.v1n xdut.v2p xdut.v2n xdut.ph1
-tran 100n 270u 0 200n
+tran 100n 200u 0 200n
 let o1p = xdut.v1p
 let o1n = xdut.v1n
 let o2p = xdut.v2p

@@ -11,10 +11,17 @@ ven en 0 pwl(0 0 2u 0 2.002u {vdd})
 
 .control
 set num_threads=1
-save clk valid dout
+* Save the bitstream and what the decision check reads
+save clk valid dout xdut.phc xdut.v2p xdut.v2n xdut.bit
+* Run 240 cycles: valid rises after about 30, and the window is the next 200
 tran 100n 937.5u 0 200n
+let phc = xdut.phc
+let v2p = xdut.v2p
+let v2n = xdut.v2n
+let bit = xdut.bit
 set wr_vecnames
 set wr_singlescale
 wrdata density.txt clk valid dout
+wrdata decisions.txt phc v2p v2n bit
 .endc
 .end

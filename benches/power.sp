@@ -11,7 +11,10 @@ ven en 0 pwl(0 0 2u 0 2.002u {vdd})
 
 .control
 set num_threads=1
+* Save the supplies and what the decision check reads
 save valid vdda#branch vrefp#branch vrefn#branch vvcm#branch vdda refp_source refn_source vcm_source
++ xdut.phc xdut.v2p xdut.v2n xdut.bit
+* Stop a few cycles after the 64th cycle from valid
 tran 100n 380u 0 200n
 * Average over 64 cycles from valid
 meas tran tvalid when v(valid)=0.8 rise=1
@@ -20,5 +23,12 @@ let supply = -(v(vdda)*vdda#branch + v(refp_source)*vrefp#branch + v(refn_source
 meas tran pavg avg supply from=$&tvalid to=$&tend
 let p_uw = pavg*1e6
 echo "p_uw = $&p_uw"
+let phc = xdut.phc
+let v2p = xdut.v2p
+let v2n = xdut.v2n
+let bit = xdut.bit
+set wr_vecnames
+set wr_singlescale
+wrdata decisions.txt phc v2p v2n bit
 .endc
 .end

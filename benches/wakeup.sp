@@ -1,17 +1,18 @@
 Iglarn wake-up
-* en rises at 2 us; after valid, a 1 us low glitch at 140 us, and a second wake-up from 141 us.
+* en rises at 2 us; after valid (113 us at tt), a 1 us low glitch at 118 us, and a second wake-up
+* from 119 us, followed for the post script's 100 us window.
 .include benches/stimulus.spice
 
 vvcm vcm_source 0 0.9
 vinp inp_source 0 0.9
 vinn inn_source 0 0.9
-ven en 0 pwl(0 0 2u 0 2.002u {vdd} 140u {vdd} 140.002u 0 141u 0 141.002u {vdd})
+ven en 0 pwl(0 0 2u 0 2.002u {vdd} 118u {vdd} 118.002u 0 119u 0 119.002u {vdd})
 
 .control
 set num_threads=1
 * Read the bias at ibias's output device to ota1, never inside int1
 save en valid clk xdut.rst xdut.ph1 xdut.v1p xdut.v1n xdut.v2p xdut.v2n @m.xdut.xbias.xmib1.msky130_fd_pr__pfet_01v8[id]
-tran 100n 241.5u 0 200n
+tran 100n 219.5u 0 200n
 let rst = xdut.rst
 let ph1 = xdut.ph1
 let o1p = xdut.v1p

@@ -113,3 +113,66 @@ Second review
      - risk
      - The ph1 load is evened with a switched MIM capacitor, as in row 12 above.
      - pm rows; zero_pole1_ph1 to zero_pole2_ph2 (noise bench, ``tests/test_noise.py``)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 13
+     - ota1's noise at tt (flicker 16.7 µV, folded thermal 14 µV) leaves about 78 dB with quantization and kT/C, short of the stretch row.
+     - risk
+     - Cc is three 0.5 pF units a side (1.5 pF), the tail, pair and loads are 1.5 times the first cut's units to keep GBW, and the pair has 12 µm² a side: 7.8 µV thermal and 10.5 µV flicker at tt. ota1 is not chopped.
+     - ota1_thermal, ota1_flicker (noise bench, worst corner plus 10%, ``tests/test_noise.py``); sndr_stretch waits for the model
+   * - 14
+     - Longer loads drag M6 and M11 along and lower the 1/(Rz·C1) pole.
+     - risk
+     - Loads, M6 and M11 stay at L 1; the loads grew in width at the first cut's density.
+     - pm rows; the noise bench prints M6's current (ota1_i6_ua) at every corner
+   * - 15
+     - The drawn int1 voids the @m probes of loopgain.sp and replica.sp.
+     - blocking
+     - loopgain reads terminals only. The replica bench is gone: the noise bench places ota1 and ota2 from their own files and prints gm6·Rz, the M8 gate, V_A, the pole and the zero.
+     - pm rows on the extracted int1; replica1_headroom, replica2_headroom, zero_pole rows
+   * - 16
+     - CI outgrows a 2-core machine: 160 to 260 CPU-minutes with the model and the extracted int1.
+     - blocking
+     - RUNTIME_FIX
+     - .ci/run prints its wall time and the CPU-minutes of make test
+   * - 17
+     - The three 10 MΩ ties set c1 with gain 2/3, so the bench read 1.5 times the circuit's CM error.
+     - risk
+     - One 10 MΩ tie from c1 to vbias + vocm - vcm.
+     - cm1_error and cm2_error printed by loopgain in each phase
+   * - 18
+     - A loose step makes the comparator decide against the sign of v2.
+     - risk
+     - Step control stays at trtol 1. DECISION_FIX
+     - DECISION_ROWS
+   * - 19
+     - wake_up read 44.55 µs at ff_hot, 11% under the limit.
+     - minor
+     - The CM after release sat 33 mV from the preset in int2 (switch charge on a 25 fF CMFB capacitor, now 53 fF), and rst itself fell up to 43 µs after en. The sequencer now holds rst for 6 cycles (rst 8 to 9 cycles after en).
+     - wake_up (36.7 µs at ff_hot on the schematic)
+   * - 20
+     - The loop-gain ties hide each OTA's DC gain.
+     - minor
+     - Left to the model bench, which measures A0 in a resistive DC loop.
+     - not built: the model
+   * - 21
+     - main_tt is a coarse figure at 2048 cycles.
+     - minor
+     - The datasheet states the spread of an ideal loop over the tone's start phase (``make spread``: 79.9 to 91.8 dB over 32 phases). Measuring that spread found a fault in the sine measurement, now fixed: an unweighted DC fit left the loop's start and end states in bins 1 to 3.
+     - main_tt (``tests/test_spectrum.py`` holds an ideal loop above 78 dB at 16 start phases); sndr waits for the model
+   * - 22
+     - Single large MIMs in the schematic don't match a unit array in LVS.
+     - minor
+     - Cs1 is two and Ci1 eight 0.5 pF units a side, and Cc three, in both the schematic and the layout.
+     - lvs of int1 (signoff/int1.toml)

@@ -16,26 +16,46 @@ TABLE_VGS_MAX = 1.8
 # Loads and targets
 LOAD_PHASE = 100e-15          # switch gates and wiring on each phase
 EDGE_TARGET = 2e-9            # 10-90 % on the phase outputs, worst corner
-DELAY_PHASE_TARGET = 7e-9     # ph1 falling to ph1d falling, typical
-NONOVERLAP_TARGET = 20e-9     # ph1d falling to ph2 rising, typical
+DELAY_PHASE_TARGET = 4e-9     # ph falling to phd falling, typical: a few ns for bottom-plate sampling
+NONOVERLAP_TARGET = 20e-9     # phd falling to the other phase rising, typical
 MIM_DENSITY = 2e-15           # F per um2
 MIM_SIDE_MIN = 2.0            # um
 
-# Drains, the next gate's Miller charge and the MIM fringe on each slow node. The second tt schematic
-# run showed about 12 fF beyond the MIM and the next gate, so the script counts that much.
-SLOW_NODE_EXTRA = 12e-15
+# Drains, Miller charge and wiring on each slow node beyond the gates it drives
+SLOW_NODE_EXTRA = 5e-15
 
-# Devices of the chain (um). Every PFET is 0.5 um long, because the 0.15 um pfet_01v8 leaks
-# about a million times more at ff_hot and the outputs sit low in power-down.
+# Devices (um). Every PFET is at least 0.5 um long, because the 0.15 um pfet_01v8 leaks about a
+# million times more at ff_hot and the outputs sit low in power-down.
 PFET_LENGTH = 0.5
-DRIVER = {"wn": 0.5, "wp": 3.0}
-SMALL = {"wn": 0.42, "wp": 1.5}
-SLOW_NFET = {"w": 0.42, "l": 8.0}
-SLOW_PFET_W = 1.0
+DRIVER = {"wn": 0.5, "wp": 4.0}
+SLOW = {
+    # name: device, width, length, what it drives
+    "late1b": ("pfet_01v8", 0.42, 2.0),    # pulls up; ph1d = nand(start1b, late1b) falls
+    "late2": ("nfet_01v8", 0.42, 4.0),     # pulls down; ph2db = nor(start2, late2) rises
+    "busy1": ("nfet_01v8", 0.42, 8.0),     # pulls down; start2 = nor(clk, enb, busy1) rises
+    "free1": ("pfet_01v8", 0.42, 8.0),     # pulls up; start1b = nand(clk, en, free1) falls
+}
 
-# The 0.42 um slow NFET carries less than the 5 um table device scaled down; the first tt schematic
-# run of the clock generator gave 1.5 times the uncorrected delay, so every slow delay is scaled by it.
-NARROW_DELAY_FACTOR = 1.5
+# Gates each slow node drives: (NFET width, NFET length, PFET width, PFET length)
+SLOW_GATES = {
+    "late1b": (1.0, 0.15, 4.0, PFET_LENGTH),
+    "late2": (0.5, 0.15, 10.0, PFET_LENGTH),
+    "busy1": (0.42, 0.15, 3.0, PFET_LENGTH),
+    "free1": (1.0, 0.15, 1.5, PFET_LENGTH),
+}
+
+# Trip of the gate each slow node drives: NFET width and stack, PFET width and stack
+TRIPS = {
+    "late1b": (1.0, 2, 4.0, 1),
+    "late2": (0.5, 1, 10.0, 2),
+    "busy1": (0.42, 1, 3.0, 3),
+    "free1": (1.0, 3, 1.5, 1),
+}
+
+# Measured over estimated delay of each stage, from a tt run of clkgen alone with 100 fF on each phase.
+# The square law misses the narrow long devices and the stacked gates' trip points; busy1 drives a
+# three-high PFET stack and reads 1.9 times its estimate.
+CALIBRATION = {"late1b": 0.89, "late2": 1.23, "busy1": 1.87, "free1": 1.04}
 
 
 def read_tables():
@@ -77,30 +97,43 @@ def gate_capacitance(width, length):
     return width * length * 8.5e-15 + 2 * width * 0.25e-15
 
 
-def trip_point(table, vdd):
-    """Input level where the small inverter's NFET and PFET carry equal current."""
+def trip_point(table, vdd, wn, n_stack, wp, p_stack):
+    """Input level where the gate's NFET path and PFET path carry equal current."""
     level = vdd / 2
     for step in range(1, 400):
         level = step * vdd / 400
-        if lookup(table, "nfet_01v8", 0.15, level)[0] * SMALL["wn"] >= lookup(table, "pfet_01v8", PFET_LENGTH, vdd - level)[0] * SMALL["wp"]:
+        pull_down = lookup(table, "nfet_01v8", 0.15, level)[0] * wn / n_stack
+        pull_up = lookup(table, "pfet_01v8", PFET_LENGTH, vdd - level)[0] * wp / p_stack
+        if pull_down >= pull_up:
             break
     return level
 
 
-def slow_fall_time(table, vdd, capacitance):
-    """Long NFET discharging a node from vdd to the next inverter's trip point, square law fitted to the table at VDS = 0.6 V."""
-    current, vth = lookup(table, "nfet_01v8", SLOW_NFET["l"], vdd)
+def slow_time(table, vdd, name, capacitance):
+    """Long device moving its node from one rail to the next gate's trip point, uncalibrated.
+
+    Square law fitted to the table at VDS = 0.6 V, integrated over the swing.
+    """
+    device, width, length = SLOW[name]
+    current, vth = lookup(table, device, length, vdd)
     overdrive = max(vdd - vth, 0.05)
     at_table = overdrive * TABLE_VDS - TABLE_VDS ** 2 / 2 if TABLE_VDS < overdrive else overdrive ** 2 / 2
-    gain = current * SLOW_NFET["w"] / at_table
-    swing = vdd - trip_point(table, vdd)
+    gain = current * width / at_table
+    trip = trip_point(table, vdd, *TRIPS[name])
+    # An NFET falls from vdd to the trip; a PFET rises from 0 to it
+    swing = vdd - trip if device.startswith("n") else trip
     steps = 200
     total = 0.0
     for k in range(steps):
-        volts = vdd - (k + 0.5) * swing / steps
-        law = overdrive * volts - volts ** 2 / 2 if volts < overdrive else overdrive ** 2 / 2
+        across = vdd - (k + 0.5) * swing / steps
+        law = overdrive * across - across ** 2 / 2 if across < overdrive else overdrive ** 2 / 2
         total += swing / steps / (gain * law)
-    return NARROW_DELAY_FACTOR * capacitance * total
+    return capacitance * total
+
+
+def node_capacitance(name, mim):
+    wn, ln, wp, lp = SLOW_GATES[name]
+    return gate_capacitance(wn, ln) + gate_capacitance(wp, lp) + SLOW_NODE_EXTRA + mim
 
 
 def stage_delay(table, vdd, load, wn, wp):
@@ -110,45 +143,52 @@ def stage_delay(table, vdd, load, wn, wp):
     return load * vdd / 2 / min(current_n, current_p), current_n, current_p
 
 
+def mim_side(capacitance):
+    mim = max(capacitance, MIM_DENSITY * MIM_SIDE_MIN ** 2)
+    return round((mim / MIM_DENSITY) ** 0.5 * 4) / 4
+
+
 def main():
     tables = read_tables()
-    small_load = gate_capacitance(SMALL["wn"], 0.15) + gate_capacitance(SMALL["wp"], PFET_LENGTH) + 2e-15
-    driver_gate = gate_capacitance(DRIVER["wn"], 0.15) + gate_capacitance(DRIVER["wp"], PFET_LENGTH)
-    slow_gate = gate_capacitance(SLOW_NFET["w"], SLOW_NFET["l"]) + gate_capacitance(SLOW_PFET_W, PFET_LENGTH)
+    typical = tables["tt"]
+    vdd = CORNERS["tt"]
 
     # Compare PFET leakage at ff_hot
     for length in (0.15, PFET_LENGTH):
         print(f"pfet_01v8 L = {length} um off at ff_hot: {leakage(tables['ff_hot'], 'pfet_01v8', length) * 1e9:.3g} nA/um", flush=True)
 
-    # Size the two delay capacitors at tt
-    typical = tables["tt"]
-    unit = slow_fall_time(typical, CORNERS["tt"], 1.0)
-    fixed = 5 * stage_delay(typical, CORNERS["tt"], small_load, SMALL["wn"], SMALL["wp"])[0]
-    fixed += stage_delay(typical, CORNERS["tt"], LOAD_PHASE, DRIVER["wn"], DRIVER["wp"])[0]
-    load_phase_delay = DELAY_PHASE_TARGET / unit
-    load_overlap = (NONOVERLAP_TARGET - fixed) / unit
+    # Check the two phase delays at tt, which have no MIM
+    for name in ("late1b", "late2"):
+        delay = CALIBRATION[name] * slow_time(typical, vdd, name, node_capacitance(name, 0.0))
+        print(f"{name}: ph to phd {delay * 1e9:.1f} ns at tt, target {DELAY_PHASE_TARGET * 1e9:.0f} ns", flush=True)
+
+    # Size the two hold MIMs at tt: the hold, one gate and a driver make the non-overlap
+    fixed = 2 * stage_delay(typical, vdd, LOAD_PHASE, DRIVER["wn"], DRIVER["wp"])[0]
     sides = {}
-    for name, total in (("phase delay", load_phase_delay), ("non-overlap", load_overlap)):
-        mim = max(total - small_load - SLOW_NODE_EXTRA, MIM_DENSITY * MIM_SIDE_MIN ** 2)
-        side = round((mim / MIM_DENSITY) ** 0.5 * 4) / 4
-        sides[name] = side
-        print(f"{name}: node {total * 1e15:.0f} fF, MIM {side} x {side} um ({MIM_DENSITY * side * side * 1e15:.0f} fF)", flush=True)
+    for name in ("busy1", "free1"):
+        per_farad = slow_time(typical, vdd, name, 1.0)
+        total = (NONOVERLAP_TARGET / CALIBRATION[name] - fixed) / per_farad
+        sides[name] = mim_side(total - node_capacitance(name, 0.0))
+        print(f"{name}: node {total * 1e15:.0f} fF, MIM {sides[name]} x {sides[name]} um "
+              f"({MIM_DENSITY * sides[name] ** 2 * 1e15:.0f} fF)", flush=True)
 
     # Report every corner
-    print(f"{'corner':8s} {'edge ns':>8s} {'In uA':>7s} {'Ip uA':>7s} {'ph-phd ns':>10s} {'overlap ns':>11s}")
-    for corner, vdd in CORNERS.items():
+    print(f"{'corner':8s} {'edge ns':>8s} {'ph1-ph1d':>9s} {'ph2-ph2d':>9s} {'gap 1-2':>8s} {'gap 2-1':>8s}")
+    for corner, supply in CORNERS.items():
         table = tables[corner]
-        edge_delay, current_n, current_p = stage_delay(table, vdd, LOAD_PHASE + 5e-15, DRIVER["wn"], DRIVER["wp"])
-        edge = (LOAD_PHASE + 5e-15) * 0.8 * vdd / min(current_n, current_p)
-        phase = slow_fall_time(table, vdd, MIM_DENSITY * sides["phase delay"] ** 2 + small_load + SLOW_NODE_EXTRA)
-        gap = slow_fall_time(table, vdd, MIM_DENSITY * sides["non-overlap"] ** 2 + small_load + SLOW_NODE_EXTRA)
-        gap += 5 * stage_delay(table, vdd, small_load, SMALL["wn"], SMALL["wp"])[0] + edge_delay
-        print(f"{corner:8s} {edge * 1e9:8.2f} {current_n * 1e6:7.0f} {current_p * 1e6:7.0f} {phase * 1e9:10.1f} {gap * 1e9:11.1f}", flush=True)
+        edge_delay, current_n, current_p = stage_delay(table, supply, LOAD_PHASE + 5e-15, DRIVER["wn"], DRIVER["wp"])
+        edge = (LOAD_PHASE + 5e-15) * 0.8 * supply / min(current_n, current_p)
+        delay1 = CALIBRATION["late1b"] * slow_time(table, supply, "late1b", node_capacitance("late1b", 0.0))
+        delay2 = CALIBRATION["late2"] * slow_time(table, supply, "late2", node_capacitance("late2", 0.0))
+        gaps = {}
+        for name in ("busy1", "free1"):
+            mim = MIM_DENSITY * sides[name] ** 2
+            slow = slow_time(table, supply, name, node_capacitance(name, mim))
+            gaps[name] = CALIBRATION[name] * (slow + 2 * edge_delay)
+        print(f"{corner:8s} {edge * 1e9:8.2f} {delay1 * 1e9:9.1f} {delay2 * 1e9:9.1f} "
+              f"{gaps['busy1'] * 1e9:8.1f} {gaps['free1'] * 1e9:8.1f}", flush=True)
         if edge > EDGE_TARGET:
             print(f"  edge at {corner} exceeds {EDGE_TARGET * 1e9:.0f} ns", flush=True)
-
-    print(f"trip point of the small inverter at tt {trip_point(typical, CORNERS['tt']):.2f} V")
-    print(f"driver load on the pre-driver {driver_gate * 1e15:.1f} fF, slow stage input {slow_gate * 1e15:.1f} fF")
 
 
 if __name__ == "__main__":

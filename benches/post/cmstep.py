@@ -6,7 +6,7 @@ import numpy as np
 
 from waves import WaveError, crossings, figure, read, run_folder
 
-STEP_TIME = 150e-6
+STEP_TIME = 120e-6
 SETTLED_SAMPLES = 5
 
 

@@ -3,6 +3,7 @@
 import sys
 
 from bitstream import bits_after_valid
+from decisions import report
 from waves import WaveError, figure, read, run_folder
 
 WINDOW_CYCLES = 200
@@ -21,6 +22,9 @@ def main():
     bits, start = bits_after_valid(waves, WINDOW_CYCLES, threshold)
     print(f"valid rose at {start * 1e6:.3f} us; counting {WINDOW_CYCLES} cycles", flush=True)
     figure("ones", ones_density(bits))
+
+    # Check every comparator decision of the run
+    report(folder)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import sys
 
 from bitstream import bits_after_valid
+from decisions import report
 from spectrum import sqdr_db
 from waves import WaveError, figure, read, run_folder
 
@@ -22,6 +23,9 @@ def main():
     (folder / "bits.txt").write_text("".join(str(bit) for bit in bits) + "\n")
     figure("ones", bits.mean())
     figure("sqdr_db", sqdr_db(levels, CLOCK_HZ, TONE_HZ, BAND_HZ))
+
+    # Check every comparator decision of the run
+    report(folder)
 
 
 if __name__ == "__main__":

@@ -40,6 +40,10 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **reltol 3e-3 broke the sine record.** The first 2048-cycle sine run at tt gave 37.9 dB SQDR. Its in-band residual was flat at about -56 dB a bin below 8 kHz, the mark of an error that the loop does not shape. A rerun that saved the internal nodes showed int1 following a fitted ideal integrator to 2.3 mV rms until 3.94 ms and missing it by up to 73 mV after. At 3.94 ms the comparator's SR latch flipped 0.7 ns after the clock's ramp began, inside a single 0.67 ns step, while ph2 was still high, so the DAC changed reference in mid-transfer. No device can do that in 0.7 ns with the StrongARM in reset: the step was solved to the latch's other state. The same deck gave 43.8 dB at reltol 1e-3 with `set xtrtol=7` (20 minutes), 38.7 dB with `set xtrtol=4` (26 minutes), 30.8 dB with gear and `set xtrtol=7` (41 minutes) and 88.5 dB at reltol 1e-3 with the trtol of 1 that XSPICE sets (50 minutes). The 200-cycle density bench stayed within its limits throughout (0.755 then, 0.750 now). Every whole-macro bench now runs at the default tolerances, and the sine record takes 50 minutes on one core, over the plan's 20; it stays on the pending list as sine_run_time.
 
+**The clock generator cost three cascades an edge.** Its ph2, ph2d, two hold chains, ph1 and phc switched at separate instants, each a group of time points. The rewrite (48 transistors against 78, 2 capacitors against 4) raises each phase and its delayed phase from the same gate, with four long devices setting the delays, so an edge switches in three groups. On the same extracted int1 and sequencer, the sine run went from 57.0 to 40.3 minutes on one core (375 to 295 time points a cycle) and density from 383 to 277 s at tt. Four failures on the way: phc driven straight from the slow start of ph1 was crossed in one 2.1 ns step and decided against +200 mV; phc 0.6 ns behind ph1 read v2 after int2's ph1 load equaliser had moved it (+86 mV read as -55 mV); a StrongARM held latched until ph1 flipped in a single 1.3 ns step 15 to 20 ns after deciding, 12 wrong decisions in 87; a comparator with one inverter a side and a NOR latch flipped the same way and was dropped. phc is now a short pulse from the fall of ph2 to the fall of ph2d (2.5 to 3.2 ns), so the StrongARM is back in reset before the step grows, and it fires only once ph2 is off, so its kickback does not reach int2 through its ph2 switches. The run is still twice the plan's 20 minutes, and stays on the pending list.
+
+**Forced steps at the decision did not save xtrtol 7.** A 100-cycle density run at tt took 117 s at the trtol of 1 that XSPICE sets, with no wrong decision, and 55 s with `set xtrtol=7`, with 3 wrong decisions (up to 110 mV) and 6 latch flips. An unconnected PWL source with a corner every 50 ps from 1.5 to 4 ns after each rising clock edge, which forces short steps through the StrongARM's regeneration, left 1 wrong decision (144 mV, the latch flipping after a right decision) at 90 s; corners every 100 ps from 1.5 to 10 ns gave 6 wrong decisions (up to 336 mV) at 116 s. The SR latch and the comparator's reset are solved wrongly at other edges too, so forced steps at one instant don't help, and no bench uses them.
+
 **d_cosim reports a time behind its own.** Some runs print `XSPICE time is behind vtime` once or twice: Icarus had run to a time point that ngspice then rejected, and it cannot step back. The gaps seen were 30 to 72 ps, under the sequencer's 1 ns time unit, and the 88.5 dB run printed it too.
 
 ## Benches
