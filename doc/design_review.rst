@@ -144,7 +144,7 @@ Review of the first cut
    * - 16
      - CI outgrows a 2-core machine: 160 to 260 CPU-minutes with the model and the extracted int1.
      - blocking
-     - RUNTIME_FIX
+     - The clock generator switches in three groups an edge (48 transistors, from 78), and every whole-macro record is trimmed to its figure: sine 40 minutes on one core (from 57 on the same extracted int1), density 4.6 minutes. The sine run stays over the plan's 20 minutes and is listed as pending.
      - .ci/run prints its wall time and the CPU-minutes of make test
    * - 17
      - The three 10 MΩ ties set c1 with gain 2/3, so the bench read 1.5 times the circuit's CM error.
@@ -154,8 +154,8 @@ Review of the first cut
    * - 18
      - A loose step makes the comparator decide against the sign of v2.
      - risk
-     - Step control stays at trtol 1. DECISION_FIX
-     - DECISION_ROWS
+     - Step control stays at trtol 1. The comparator fires on a short pulse after ph2 falls, so it is back in reset before the step grows, and every decision of the sine, density and power runs is checked against v2.
+     - decisions_density, latch_density, decisions_sine, latch_sine, decisions_power, latch_power (max 0; ``tests/test_decisions.py``)
    * - 19
      - wake_up read 44.55 µs at ff_hot, 11% under the limit.
      - minor
