@@ -26,7 +26,7 @@ layout-plot: layout
 tables:
 	$(PYTHON) sizing/characterize.py
 
-sine: rtl
+sine: rtl layout
 	signoff sim $(CONFIG) sine --corner $(CORNER) --out build/sine
 	$(PYTHON) benches/post/plot_spectrum.py build/sine/spec/sine/$(CORNER) doc/spectrum_$(CORNER).png
 

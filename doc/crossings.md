@@ -18,36 +18,36 @@ The loopgain bench gives int1's margins (pm1 rows) as well as int2's. wakeup sta
 | Bench | Block | Crossing | Row | Figure | Status | Run |
 |---|---|---|---|---|---|---|
 | startup | ibias | ff_1v7_hot | startup | 0 us | met on the schematic | 1 s |
-| startup | ibias | ss_1v9_cold | startup | 0 us | met on the schematic | 1 s |
+| startup | ibias | ss_1v9_cold | startup | 0 us | met on the schematic | 2 s |
 | startup | ibias | tt_passives_low | startup | 0 us | met on the schematic | 1 s |
 | startup | ibias | tt_passives_high | startup | 0 us | met on the schematic | 1 s |
-| step | int1 | ff_1v7_hot | settling | 0.5679 us | met on the schematic | 17 s |
-| step | int1 | ss_1v9_cold | settling | 1.2553 us | met on the schematic | 19 s |
-| step | int1 | tt_passives_low | settling | 0.6354 us | met on the schematic | 17 s |
-| step | int1 | tt_passives_high | settling | 0.91549 us | met on the schematic | 17 s |
-| loopgain | int2 | ff_1v7_hot | pm1_ph1 | 81.402 deg | met on the schematic | 3 s |
-| loopgain | int2 | ff_1v7_hot | pm1_ph2 | 83.62 deg | met on the schematic | 3 s |
-| loopgain | int2 | ff_1v7_hot | pm2_ph1 | 79.086 deg | met on the schematic | 3 s |
-| loopgain | int2 | ff_1v7_hot | pm2_ph2 | 83.277 deg | met on the schematic | 3 s |
-| loopgain | int2 | ss_1v9_cold | pm1_ph1 | 91.287 deg | met on the schematic | 4 s |
-| loopgain | int2 | ss_1v9_cold | pm1_ph2 | 91.902 deg | met on the schematic | 4 s |
+| step | int1 | ff_1v7_hot | settling | 0.54408 us | met on the schematic | 18 s |
+| step | int1 | ss_1v9_cold | settling | 1.1406 us | met on the schematic | 18 s |
+| step | int1 | tt_passives_low | settling | 0.64244 us | met on the schematic | 18 s |
+| step | int1 | tt_passives_high | settling | 0.85754 us | met on the schematic | 17 s |
+| loopgain | int2 | ff_1v7_hot | pm1_ph1 | 74.626 deg | met on the schematic | 4 s |
+| loopgain | int2 | ff_1v7_hot | pm1_ph2 | 77.614 deg | met on the schematic | 4 s |
+| loopgain | int2 | ff_1v7_hot | pm2_ph1 | 79.086 deg | met on the schematic | 4 s |
+| loopgain | int2 | ff_1v7_hot | pm2_ph2 | 83.277 deg | met on the schematic | 4 s |
+| loopgain | int2 | ss_1v9_cold | pm1_ph1 | 84.177 deg | met on the schematic | 4 s |
+| loopgain | int2 | ss_1v9_cold | pm1_ph2 | 85.667 deg | met on the schematic | 4 s |
 | loopgain | int2 | ss_1v9_cold | pm2_ph1 | 81.073 deg | met on the schematic | 4 s |
 | loopgain | int2 | ss_1v9_cold | pm2_ph2 | 83.853 deg | met on the schematic | 4 s |
-| loopgain | int2 | tt_passives_low | pm1_ph1 | 84.716 deg | met on the schematic | 3 s |
-| loopgain | int2 | tt_passives_low | pm1_ph2 | 86.619 deg | met on the schematic | 3 s |
-| loopgain | int2 | tt_passives_low | pm2_ph1 | 78.647 deg | met on the schematic | 3 s |
+| loopgain | int2 | tt_passives_low | pm1_ph1 | 77.035 deg | met on the schematic | 3 s |
+| loopgain | int2 | tt_passives_low | pm1_ph2 | 78.71 deg | met on the schematic | 3 s |
+| loopgain | int2 | tt_passives_low | pm2_ph1 | 78.046 deg | met on the schematic | 3 s |
 | loopgain | int2 | tt_passives_low | pm2_ph2 | 82.769 deg | met on the schematic | 3 s |
-| loopgain | int2 | tt_passives_high | pm1_ph1 | 87.036 deg | met on the schematic | 3 s |
-| loopgain | int2 | tt_passives_high | pm1_ph2 | 88.112 deg | met on the schematic | 3 s |
-| loopgain | int2 | tt_passives_high | pm2_ph1 | 80.588 deg | met on the schematic | 3 s |
-| loopgain | int2 | tt_passives_high | pm2_ph2 | 83.57 deg | met on the schematic | 3 s |
-| wakeup | comp, refsw, clkgen, seq, seqbuf (whole macro) | ff_1v7_hot | wake_up | 34.783 us | met on the schematic | 95 s |
-| wakeup | comp, refsw, clkgen, seq, seqbuf (whole macro) | ss_1v9_cold | wake_up | 34.783 us | met on the schematic | 105 s |
-| wakeup | comp, refsw, clkgen, seq, seqbuf (whole macro) | tt_passives_low | wake_up | 35.109 us | met on the schematic | 92 s |
-| wakeup | comp, refsw, clkgen, seq, seqbuf (whole macro) | tt_passives_high | wake_up | 33.158 us | met on the schematic | 93 s |
+| loopgain | int2 | tt_passives_high | pm1_ph1 | 80.678 deg | met on the schematic | 5 s |
+| loopgain | int2 | tt_passives_high | pm1_ph2 | 82.584 deg | met on the schematic | 5 s |
+| loopgain | int2 | tt_passives_high | pm2_ph1 | 80.588 deg | met on the schematic | 5 s |
+| loopgain | int2 | tt_passives_high | pm2_ph2 | 83.57 deg | met on the schematic | 5 s |
+| wakeup | comp, refsw, clkgen, seq, seqbuf (whole macro) | ff_1v7_hot | wake_up | 33.345 us | met on the schematic | 63 s |
+| wakeup | comp, refsw, clkgen, seq, seqbuf (whole macro) | ss_1v9_cold | wake_up | 33.345 us | met on the schematic | 70 s |
+| wakeup | comp, refsw, clkgen, seq, seqbuf (whole macro) | tt_passives_low | wake_up | 39.203 us | met on the schematic | 68 s |
+| wakeup | comp, refsw, clkgen, seq, seqbuf (whole macro) | tt_passives_high | wake_up | 33.345 us | met on the schematic | 69 s |
 
 ## Failed or not run
 
 Nothing failed, and every run finished.
 
-The 16 runs took 4.0 minutes of wall time.
+The 16 runs took 3.0 minutes of wall time.
