@@ -1,6 +1,15 @@
 Iglarn first-integrator step of 0.4 V differential
 * Full scale against the opposite reference: the largest step int1 makes, with the largest ph2 kick.
 
+* Take the blocks around int1 from their schematics
+* Where a configuration lists them as cells, signoff replaces these with its own copies; the drawn
+* int1's configuration lists int1 alone, so its row is judged on int1's extraction only.
+.include design/ibias.spice
+.include design/clkgen.spice
+.include design/int2.spice
+.include design/comp.spice
+.include design/refsw.spice
+
 * Supplies and bench references
 vdda vdda 0 {vdd}
 vssa vssa 0 0

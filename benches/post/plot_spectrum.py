@@ -35,7 +35,7 @@ def main():
     axis.axvline(BAND_HZ, color="grey", linestyle="--", linewidth=0.8)
     axis.set_xlabel("Frequency (Hz)")
     axis.set_ylabel("dBFS (Blackman-Harris)")
-    axis.set_title(f"Sine at -6 dBFS, {len(levels)} cycles, schematic at tt: SQDR {figure_db:.1f} dB", fontsize=9)
+    axis.set_title(f"Sine at -6 dBFS, {len(levels)} cycles, transistors at tt (int1 extracted): SQDR {figure_db:.1f} dB", fontsize=9)
     axis.set_ylim(-160, 5)
     axis.grid(True, which="both", linewidth=0.3)
     fig.tight_layout()
