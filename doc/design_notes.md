@@ -57,3 +57,15 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 **Comparator.** With the NAND latch wired straight to the StrongARM outputs, the bit-dependent NAND load made the comparator hold one decision at ±1 mV. Two equal inverters per side now isolate the latch. With trapezoidal integration and 0.5 to 2 ns steps, 1 mV decisions came out at random in the block bench, so that bench uses gear with reltol 1e-5; an ideal clock source into gate capacitance then stopped gear at a clock edge, fixed by the bench's 100 Ω source impedance.
 
 **Clock generator and sequencer.** Icarus reported time reversal when ngspice stepped back 35 to 85 ps after a d_cosim event at 1 ps precision; the module now uses `timescale 1ns / 1ns`. The en-low current of the clock generator was 569 nA at ff_hot from 0.15 µm PFETs on outputs that sit low in power-down; every PFET is now 0.5 µm long (0.36 nA). The delays came out 1.5 times the table estimate, because the 0.42 µm NFETs carry less than the table device and the slow nodes carry about 12 fF more; `sizing/clkgen.py` now applies both.
+
+## Layout
+
+**Vias landed on the small MIMs' bottom plates.** The first LVS of int1 shorted o1p, o1n and c1: the via3 array sized for the 15.66 µm unit was also drawn on the CMFB capacitors, where it reached past the top plate. Each capacitor now gets a via array sized to it.
+
+**Off-grid devices broke metal rules.** A gate via1 had 0.005 µm of metal 2 enclosure, and device rows off the grid gave vias 0.145 or 0.155 µm long. The rows are snapped, the gate landing pad is full size, and same-net pins closer than 0.42 µm share one via2. Magic also wants 1.34 µm from a MIM's top plate to unrelated metal 3, where the KLayout deck checks 0.5 µm; the Cs1 bottom-plate lines and plate edges moved.
+
+**Settling on the drawn int1 missed at ss_cold.** The first extraction gave 1.77 µs against 1.33 µs on the schematic without wire loads. About 330 fF a side sat on o1 and f1, 17 fF of it o1p to o1n, with dummies sharing the output plates. Dummies now sit on vssa plates and a vssa band, each side's Cc and single capacitors sit on its own side, and an empty track runs beside the o1 and f1 tracks: 1.65 µs. ota1's sink then went from 2 to 2.4 µA (six M7 units, ten M6 units, M8 14.6 µm to keep gm6·Rz), since the side kicked up by ph2 slews back through M7: 1.22 µs at ss_cold on the extraction.
+
+**The sink row's centroids differed.** The right half of the M7 row was built by swapping p and n nets of the left half, a shifted copy rather than a mirror, so the p and n sink centroids sat 3.2 µm apart. The right half now repeats the left half's nets in reverse order.
+
+**settling_drawn read as not met in int1's configuration.** signoff/int1.toml listed ibias, clkgen, int2, comp and refsw as cells with no layout, so the row counted as met on the schematic only and failed. The configuration now lists int1 alone, and the step bench includes the other blocks' schematic files itself; in the macro's configuration signoff replaces those includes with its own copies of the cells.
