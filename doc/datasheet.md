@@ -107,7 +107,7 @@ Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol
 | density (240 cycles) | 4 corners and 5 mismatch samples | 4.5 to 4.8 minutes each |
 | power, wakeup, cmstep | tt; 4 corners; 4 corners | 1.9, 1.2 and 1.0 minutes |
 
-The CI run above took 47 minutes of wall time on this machine's 8 cores and 96 CPU-minutes, from the times that .ci/run prints; the run times are those of its run folders.
+The last CI run took 49 minutes of wall time on this machine's 8 cores and 105 CPU-minutes, from the times that .ci/run prints (an earlier run of the same benches, 47 minutes and 96 CPU-minutes); the run times are those of its run folders.
 
 ## Not built yet
 
