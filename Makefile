@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/iglarn.toml
 CORNER ?= tt
 
-.PHONY: all rtl tables sine test signoff clean layout layout-plot spread
+.PHONY: all rtl tables sine test signoff clean layout layout-plot spread flow logic plots
 
 # Run the sine bench at tt and plot its spectrum
 all: sine
@@ -36,6 +36,23 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	status=0; for config in $(CONFIGS); do echo "make: signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+
+# Take the sequencer through the stock OpenROAD flow for sky130hd
+flow:
+	bash flow/run.sh
+
+# Run the sequencer's Icarus benches
+logic:
+	$(PYTHON) rtl/logic_bench.py
+
+# Run the loopgain, step and wakeup benches at one corner and plot them for the datasheet
+plots: rtl layout
+	signoff sim $(CONFIG) loopgain --corner $(CORNER) --out build/plots/loopgain
+	signoff sim $(CONFIG) step --corner $(CORNER) --out build/plots/step
+	signoff sim $(CONFIG) wakeup --corner $(CORNER) --out build/plots/wakeup
+	$(PYTHON) benches/post/plot_benches.py loopgain build/plots/loopgain/spec/loopgain/$(CORNER) doc/loopgain_$(CORNER).png
+	$(PYTHON) benches/post/plot_benches.py step build/plots/step/spec/step/$(CORNER) doc/step_$(CORNER).png
+	$(PYTHON) benches/post/plot_benches.py wakeup build/plots/wakeup/spec/wakeup/$(CORNER) doc/wakeup_$(CORNER).png
 
 # Print the spread of the sine figure for an ideal loop over the tone's start phase
 spread:
