@@ -13,8 +13,8 @@ ven en 0 pwl(0 0 2u 0 2.002u {vdd})
 set num_threads=1
 * Save the bitstream and what the decision check reads
 save clk valid dout xdut.phc xdut.v2p xdut.v2n xdut.bit
-* Run 240 cycles: valid rises after about 30, and the window is the next 200
-tran 100n 937.5u 0 200n
+* Run 231 cycles: valid rises about 29 cycles after en, and the window is the next 200
+tran 100n 904u 0 200n
 let phc = xdut.phc
 let v2p = xdut.v2p
 let v2n = xdut.v2n

@@ -172,35 +172,45 @@ def ota_loads(model, cgg):
     }
 
 
-def main():
-    folder = run_folder()
+def measure(folder):
+    """Per OTA: loads, unity-gain frequency, noise parts and operating point, from a run of the noise deck."""
     names = [f"ota{k}_{name}" for k in (1, 2) for name in ("gm6", "gds8", "i6", "cgg_pair", "cc", "m8_gate", "va")]
     values = read_values(folder / "run.log", names + ["mim_small", "mim_large"])
     model = mim_model(values["mim_small"], values["mim_large"])
     loads = ota_loads(model, {ota: values[f"{ota}_cgg_pair"] for ota in ("ota1", "ota2")})
     frequency, gains = read_columns(folder / "noise_gain.txt", 4)
+    results = {}
     for number, ota in ((1, "ota1"), (2, "ota2")):
         load = loads[ota]
         gain = gains[2 * number - 2] + 1j * gains[2 * number - 1]
         unity_gain = unity_gain_frequency(frequency, gain)
         noise_frequency, (density,) = read_columns(folder / f"noise_{ota}.txt", 1)
         flicker, thermal, floor = noise_parts(noise_frequency, density, unity_gain, load["beta"], load["noise_gain"])
+        results[ota] = {"load": load, "unity_gain": unity_gain, "flicker": flicker, "thermal": thermal,
+                        "floor": floor, **{name: values[f"{ota}_{name}"] for name in
+                                           ("gm6", "gds8", "i6", "cgg_pair", "cc", "m8_gate", "va")}}
+    return results, model
+
+
+def main():
+    results, _ = measure(run_folder())
+    for ota, result in results.items():
+        load = result["load"]
         print(f"{ota}: Cp {load['cp'] * 1e15:.1f} fF, beta {load['beta']:.3f}, noise gain {load['noise_gain']:.3f}", flush=True)
-        figure(f"{ota}_gbw_mhz", unity_gain / 1e6)
-        figure(f"{ota}_floor_nv", floor * 1e9)
-        figure(f"{ota}_flicker_uv", flicker * 1e6)
-        figure(f"{ota}_thermal_uv", thermal * 1e6)
-        figure(f"{ota}_i6_ua", values[f"{ota}_i6"] * 1e6)
-        figure(f"{ota}_m8_gate_v", values[f"{ota}_m8_gate"])
-        figure(f"{ota}_va_v", values[f"{ota}_va"])
-        figure(f"{ota}_gm6_rz", values[f"{ota}_gm6"] / values[f"{ota}_gds8"])
+        figure(f"{ota}_gbw_mhz", result["unity_gain"] / 1e6)
+        figure(f"{ota}_floor_nv", result["floor"] * 1e9)
+        figure(f"{ota}_flicker_uv", result["flicker"] * 1e6)
+        figure(f"{ota}_thermal_uv", result["thermal"] * 1e6)
+        figure(f"{ota}_i6_ua", result["i6"] * 1e6)
+        figure(f"{ota}_m8_gate_v", result["m8_gate"])
+        figure(f"{ota}_va_v", result["va"])
+        figure(f"{ota}_gm6_rz", result["gm6"] / result["gds8"])
         for phase in (1, 2):
-            pole, zero = pole_zero(values[f"{ota}_gm6"], values[f"{ota}_gds8"], values[f"{ota}_cc"], load[f"ph{phase}"])
+            pole, zero = pole_zero(result["gm6"], result["gds8"], result["cc"], load[f"ph{phase}"])
             print(f"{ota} ph{phase}: load {load[f'ph{phase}'] * 1e12:.3f} pF", flush=True)
             figure(f"{ota}_pole_ph{phase}_mhz", pole / 1e6)
             figure(f"{ota}_zero_ph{phase}_mhz", zero / 1e6)
             figure(f"{ota}_zero_pole_ph{phase}", zero / pole)
-
 
 if __name__ == "__main__":
     try:

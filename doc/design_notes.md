@@ -69,3 +69,13 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 **The sink row's centroids differed.** The right half of the M7 row was built by swapping p and n nets of the left half, a shifted copy rather than a mirror, so the p and n sink centroids sat 3.2 µm apart. The right half now repeats the left half's nets in reverse order.
 
 **settling_drawn read as not met in int1's configuration.** signoff/int1.toml listed ibias, clkgen, int2, comp and refsw as cells with no layout, so the row counted as met on the schematic only and failed. The configuration now lists int1 alone, and the step bench includes the other blocks' schematic files itself; in the macro's configuration signoff replaces those includes with its own copies of the cells.
+
+## Model
+
+**The first GBW read the feedforward of Ci.** With each OTA placed as in ph2 (Cs from the drive, Ci across) and the gain taken as v(o)/v(s), the capacitive path through Ci1 kept |v(o)/v(s)| above 1 up to 13 MHz against the 2.6 MHz of the noise bench's open loop. The gain and GBW now come from a separate open loop with its ph2 load to ground, a 1 F input capacitor and a 1 GΩ tie from output to input, which is the resistive DC loop that gives the DC gain at 0.1 Hz.
+
+**The first slew rate read the kick.** The drive's 2 ns edge reaches the output through Cs and Ci at once, and the steepest slope of the step response was that edge: 47 V/µs differential for ota1. The read now starts 20 ns after each step, which gives 9.8 V/µs at tt, the recovery from the kick through the M7 sink.
+
+**A tail of one unit did not move the model.** ota1's tail drawn with one unit instead of six cut its GBW from 2.7 to 0.55 MHz, and the model still read 80.4 dB against 82.0 dB at tt, because incomplete linear settling only scales an integrator's gain, which a 1-bit loop absorbs, and the slew rate that the bench reads stayed at 4.1 V/µs. The circuit fault is Cs2b drawn by halving the sides of Cs2a's unit, a quarter of Cs2a's area: b1·a2/b2 doubles, and the model reads 54.3 dB at ss_cold.
+
+**Leakage is too small to see in one run.** At an OTA gain of 100 the predicted in-band noise rise is 0.86 dB, less than the ±1 dB that one run of a 1-bit loop scatters by, so the test reads 62 to 250 Hz, where the leak adds about 7 dB, summed over 8 seeds. A 1 µV dither set a white floor in the lowest bins; 1 nV does not.
