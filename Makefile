@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIG := signoff/iglarn.toml
 CORNER ?= tt
 
-.PHONY: all rtl tables sine test signoff clean layout layout-plot spread flow logic plots
+.PHONY: all rtl tables sine test signoff clean layout layout-plot spread flow logic plots datasheet-plots
 
-# Run the sine bench at tt and plot its spectrum
+# Run the sine and model benches at tt and plot both spectra
 all: sine
 
 rtl: build/rtl/seq.vvp
@@ -28,7 +28,8 @@ tables:
 
 sine: rtl layout
 	signoff sim $(CONFIG) sine --corner $(CORNER) --out build/sine
-	$(PYTHON) benches/post/plot_spectrum.py build/sine/spec/sine/$(CORNER) doc/spectrum_$(CORNER).png
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
+	$(PYTHON) benches/post/plot_spectrum.py build/sine/spec/sine/$(CORNER) doc/spectrum_$(CORNER).png build/model/spec/model/$(CORNER)
 
 # Run the measurement tests, then every configuration in signoff/ whole
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
@@ -53,6 +54,14 @@ plots: rtl layout
 	$(PYTHON) benches/post/plot_benches.py loopgain build/plots/loopgain/spec/loopgain/$(CORNER) doc/loopgain_$(CORNER).png
 	$(PYTHON) benches/post/plot_benches.py step build/plots/step/spec/step/$(CORNER) doc/step_$(CORNER).png
 	$(PYTHON) benches/post/plot_benches.py wakeup build/plots/wakeup/spec/wakeup/$(CORNER) doc/wakeup_$(CORNER).png
+
+# Plot the datasheet's curves from the run folders that make test leaves
+RUNS := build/signoff/iglarn/spec
+datasheet-plots:
+	$(PYTHON) benches/post/plot_spectrum.py $(RUNS)/sine/$(CORNER) doc/spectrum_$(CORNER).png $(RUNS)/model/$(CORNER)
+	$(PYTHON) benches/post/plot_benches.py loopgain $(RUNS)/loopgain/$(CORNER) doc/loopgain_$(CORNER).png
+	$(PYTHON) benches/post/plot_benches.py step $(RUNS)/step/$(CORNER) doc/step_$(CORNER).png
+	$(PYTHON) benches/post/plot_benches.py wakeup $(RUNS)/wakeup/$(CORNER) doc/wakeup_$(CORNER).png
 
 # Print the spread of the sine figure for an ideal loop over the tone's start phase
 spread:

@@ -1,0 +1,62 @@
+"""Datasheet plot script on synthetic run folders"""
+
+import numpy as np
+import pytest
+
+from plot_benches import main
+
+TAU = 100e-9
+
+
+def write_step_run(folder, columns=("o1p", "o1n", "ph2", "rst")):
+    """Run folder as signoff sim writes it for the step bench, with a single-pole step."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.end\n")
+    (folder / "cells.spice").write_text("* The cells of bench step\n* int1, extracted by Magic\n* int2\n")
+    time = np.linspace(0, 4e-6, 4001)
+    waves = {
+        "o1p": 0.9 + np.where(time < 1.5e-6, 0.0, 0.2 * (1 - np.exp(-(time - 1.5e-6) / TAU))),
+        "ph2": np.where((time > 1.5e-6) & (time < 3.5e-6), 1.8, 0.0),
+        "rst": np.where(time < 1e-6, 1.8, 0.0),
+    }
+    waves["o1n"] = 1.8 - waves["o1p"]
+    rows = [" time " + " ".join(columns)]
+    for index, moment in enumerate(time):
+        rows.append(" ".join(f"{value:.10e}" for value in [moment] + [waves[name][index] for name in columns]))
+    (folder / "step.txt").write_text("\n".join(rows) + "\n")
+    return folder
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(SystemExit, match="run folder .* is missing"):
+        main(["step", str(tmp_path / "absent"), str(tmp_path / "step.png")])
+
+
+def test_missing_file_fails(tmp_path):
+    folder = write_step_run(tmp_path / "run")
+    (folder / "step.txt").unlink()
+    with pytest.raises(SystemExit, match="step.txt: no such file"):
+        main(["step", str(folder), str(tmp_path / "step.png")])
+
+
+def test_missing_column_fails(tmp_path):
+    folder = write_step_run(tmp_path / "run", columns=("o1p", "o1n", "ph2"))
+    with pytest.raises(SystemExit, match="no column rst"):
+        main(["step", str(folder), str(tmp_path / "step.png")])
+
+
+def test_step_is_drawn_with_the_settling_time(tmp_path, capsys):
+    folder = write_step_run(tmp_path / "run")
+    output = tmp_path / "step.png"
+    main(["step", str(folder), str(output)])
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    text = capsys.readouterr().out
+    assert "t_settle_us = 0.6" in text
+    assert "wrote" in text
+
+
+def test_figure_unlike_post_log_fails(tmp_path):
+    folder = write_step_run(tmp_path / "run")
+    (folder / "post.log").write_text("step_v = 0.4\nt_settle_us = 1.5\n")
+    with pytest.raises(SystemExit, match="post.log has"):
+        main(["step", str(folder), str(tmp_path / "step.png")])
