@@ -178,12 +178,21 @@ def amplifiers(folder, cells, caps):
 
 def transistor_run(folder):
     """Ones density of the transistor macro over the window, the release count and ph2's width."""
-    vvp = ROOT / "build" / "rtl" / "seq.vvp"
-    if not vvp.is_file():
-        raise WaveError(f"{vvp} is missing: run make rtl")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # Compile the sequencer into the run folder, as make rtl does, so that no built file is shared
+    vvp = folder / "seq.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-s", "seq_cosim", "-o", str(vvp), str(ROOT / "rtl" / "seq.sv")],
+                              capture_output=True, text=True)
+    if compiled.returncode != 0 or not vvp.is_file():
+        raise WaveError(f"iverilog failed on rtl/seq.sv: {compiled.stderr.strip()}")
+    body = flatten(ROOT / "benches" / "model_run.sp").split("\n", 1)[1]
+    built = str(ROOT / "build" / "rtl" / "seq.vvp")
+    if body.count(built) != 1:
+        raise WaveError(f"the macro's deck does not name {built} once")
+    body = body.replace(built, str(vvp))
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    body = flatten(ROOT / "benches" / "model_run.sp").split("\n", 1)[1]
     simulate(folder, "Iglarn transistor run for the model's ones density",
              f".include {header}\n.include {netlist}\n{body}")
     waves = read(folder / "model_run.txt", ["clk", "valid", "dout", "rst", "ph2"])

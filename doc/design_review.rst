@@ -43,8 +43,8 @@ First review
    * - 6
      - The density window ran past the end of a 228-cycle run.
      - blocking
-     - 240-cycle run; the window starts at the measured rise of valid.
-     - ones_density (``tests/test_bitstream.py``); model_agreement is not built yet
+     - The density and model runs are 231 cycles long (240 at first, trimmed to the window); the window starts at the measured rise of valid.
+     - ones_density (``tests/test_bitstream.py``); model_agreement, whose model bench counts the clock edges from rst falling to valid rising and releases the model there (``tests/test_amplifier.py``)
    * - 7
      - An edge-triggered start-up kick fires at 0 V on a slow ramp.
      - blocking
@@ -54,7 +54,7 @@ First review
      - A 1 µs en glitch leaves valid high over a collapsed bias.
      - minor
      - en low clears the synchroniser and counters at once.
-     - the wakeup bench fails if valid stays high through its 1 µs glitch
+     - the wakeup bench fails if valid stays high through its 1 µs glitch; logic_failures (``rtl/seq_tb.sv`` glitches en low for 1 ns to 2 cycles at many phases) and the planted fault ``seq_discard_off_by_one``
    * - 9
      - The settling budget left out the ph2 kick; about 2.3 µs at ss_cold.
      - blocking
@@ -64,7 +64,7 @@ First review
      - OTA noise referred with 1/β made the model read about 74 dB.
      - risk
      - Noise gain (Cs1 + Cp)/Cs1 at the summing node.
-     - sndr; the model is not built yet
+     - sndr and sndr_stretch: the model takes each OTA's noise from the noise deck, already multiplied by (Cs1 + Cp)/Cs1, at int1's input (``tests/test_model.py``)
    * - 11
      - The sine run alone would use the CI budget.
      - blocking
@@ -92,7 +92,7 @@ Second review
      - With en high while the supplies ramp, the sequencer powers up in an arbitrary state and may skip reset and discard.
      - risk
      - The datasheet requires en low until vdda and vddd are in range. The reference keeps its own ramp test with en high.
-     - startup; the logic's reset test is not built yet
+     - startup; logic_reset_unknowns (``rtl/seq_reset_tb.sv`` starts with every register unknown and counts unknown outputs from the first en low)
    * - 2
      - The startup figure reads 0 when the reference never starts.
      - blocking
@@ -130,7 +130,7 @@ Review of the first cut
      - ota1's noise at tt (flicker 16.7 µV, folded thermal 14 µV) leaves about 78 dB with quantization and kT/C, short of the stretch row.
      - risk
      - Cc is three 0.5 pF units a side (1.5 pF), the tail, pair and loads are 1.5 times the first cut's units to keep GBW, and the pair has 12 µm² a side: 7.8 µV thermal and 10.5 µV flicker at tt. ota1 is not chopped.
-     - ota1_thermal, ota1_flicker (noise bench, worst corner plus 10%, ``tests/test_noise.py``); sndr_stretch waits for the model
+     - ota1_thermal, ota1_flicker (noise bench, worst corner plus 10%, ``tests/test_noise.py``); sndr_stretch (model, met at every corner)
    * - 14
      - Longer loads drag M6 and M11 along and lower the 1/(Rz·C1) pole.
      - risk
@@ -164,13 +164,13 @@ Review of the first cut
    * - 20
      - The loop-gain ties hide each OTA's DC gain.
      - minor
-     - Left to the model bench, which measures A0 in a resistive DC loop.
-     - not built: the model
+     - The model bench opens each OTA with a 1 GΩ tie from output to input and a 1 F input capacitor, loaded as in ph2, and reads A0 at 0.1 Hz (56 to 59 dB over the corners).
+     - sndr, through the model's leakage (``tests/test_model.py``, a gain of 100 against the leaky NTF)
    * - 21
      - main_tt is a coarse figure at 2048 cycles.
      - minor
      - The datasheet states the spread of an ideal loop over the tone's start phase (``make spread``: 79.9 to 91.8 dB over 32 phases). Measuring that spread found a fault in the sine measurement, now fixed: an unweighted DC fit left the loop's start and end states in bins 1 to 3.
-     - main_tt (``tests/test_spectrum.py`` holds an ideal loop above 78 dB at 16 start phases); sndr waits for the model
+     - main_tt (``tests/test_spectrum.py`` holds an ideal loop above 78 dB at 16 start phases); sndr, over 2^16 samples of the model
    * - 22
      - Single large MIMs in the schematic don't match a unit array in LVS.
      - minor
