@@ -2,6 +2,7 @@
 
 import numpy as np
 
+from noise import subcircuit_lines
 from waves import WaveError, crossings
 
 SLEW_WINDOW = 20e-9
@@ -91,17 +92,9 @@ def high_time(time, signal, threshold):
 
 def coupling(text, subcircuit, net):
     """Extracted capacitance (C elements) from net to each other net, as a dict by net."""
-    totals, inside, seen = {}, False, False
-    for line in text.splitlines():
-        words = line.split("$")[0].split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == subcircuit
-            seen = seen or inside
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and words[0][0] in "cC" and len(words) >= 4 and net in words[1:3]:
+    totals = {}
+    for words, line in subcircuit_lines(text, subcircuit):
+        if words[0][0] in "cC" and len(words) >= 4 and net in words[1:3]:
             other = words[2] if words[1] == net else words[1]
             if other == net:
                 continue
@@ -109,6 +102,4 @@ def coupling(text, subcircuit, net):
                 totals[other] = totals.get(other, 0.0) + spice_number(words[3])
             except ValueError:
                 raise WaveError(f"{subcircuit}: capacitor value is not a number: {line.strip()}") from None
-    if not seen:
-        raise WaveError(f"no subcircuit {subcircuit}")
     return totals

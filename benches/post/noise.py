@@ -67,8 +67,8 @@ def mim_model(small, large, sides=REFERENCE_SIDES_UM):
     return small / (sides[0] + offset) ** 2, offset
 
 
-def capacitors(text, subcircuit):
-    """(node, node, w, l) of every MIM in one subcircuit of a netlist."""
+def subcircuit_lines(text, subcircuit):
+    """(words, line) of every line inside one subcircuit of a netlist, with $ comments dropped."""
     found, inside, seen = [], False, False
     for line in text.splitlines():
         words = line.split("$")[0].split()
@@ -79,14 +79,23 @@ def capacitors(text, subcircuit):
             seen = seen or inside
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and MIM in words:
+        elif inside:
+            found.append((words, line))
+    if not seen:
+        raise WaveError(f"no subcircuit {subcircuit}")
+    return found
+
+
+def capacitors(text, subcircuit):
+    """(node, node, w, l) of every MIM in one subcircuit of a netlist."""
+    found = []
+    for words, line in subcircuit_lines(text, subcircuit):
+        if MIM in words:
             sizes = dict(word.split("=", 1) for word in words if "=" in word)
             try:
                 found.append((words[1], words[2], float(sizes["w"]), float(sizes["l"])))
             except (KeyError, ValueError, IndexError):
                 raise WaveError(f"{subcircuit}: MIM without w and l: {line.strip()}") from None
-    if not seen:
-        raise WaveError(f"no subcircuit {subcircuit}")
     return found
 
 

@@ -12,9 +12,9 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from loopgain import loop_gain, phase_margin, read_complex
-from settle import END_MARGIN, TOLERANCE, settling_time
-from wakeup import BIAS_BAND, FAILED, WINDOW, wake_time
-from waves import WaveError, crossings, read
+from settle import END_MARGIN, TOLERANCE, phase_two_window, settling_time
+from wakeup import BIAS_BAND, FAILED, wake_up
+from waves import WaveError, read
 
 STACKED = (6.4, 5.0)
 DPI = 100
@@ -134,30 +134,13 @@ def plot_loopgain(folder, output):
     finish(figure, output)
 
 
-def step_window(time, ph2, rst):
-    """Phase 2 after release, as settle.py's main finds it."""
-    threshold = 0.5 * float(ph2.max())
-    release = crossings(time, rst, threshold, rising=False)
-    if release.size == 0:
-        raise WaveError("rst never falls")
-    rises = crossings(time, ph2, threshold, rising=True)
-    falls = crossings(time, ph2, threshold, rising=False)
-    rises = rises[rises > release[0]]
-    if rises.size == 0:
-        raise WaveError("no phase 2 after release")
-    falls = falls[falls > rises[0]]
-    if falls.size == 0:
-        raise WaveError("phase 2 does not end in the record")
-    return rises[0], falls[0]
-
-
 def plot_step(folder, output):
     # Measure settling as settle.py does
     corner, title = describe_run(folder)
     waves = read(folder / "step.txt", ["o1p", "o1n", "ph2", "rst"])
     time = waves["time"]
     differential = waves["o1p"] - waves["o1n"]
-    start, end = step_window(time, waves["ph2"], waves["rst"])
+    start, end = phase_two_window(time, waves["ph2"], waves["rst"])
     say(f"phase 2 from {start * 1e6:.4f} us to {end * 1e6:.4f} us")
     settle, step = settling_time(time, differential, start, end)
     check_reported(folder, "step_v", step)
@@ -199,39 +182,11 @@ def plot_step(folder, output):
     finish(figure, output)
 
 
-def wake_times(waves):
-    """en rises and each wake-up's time, and the figure wakeup.py's main reports, in seconds."""
-    time = waves["time"]
-    threshold = 0.5 * float(waves["clk"].max())
-    rises = crossings(time, waves["en"], threshold, rising=True)
-    falls = crossings(time, waves["en"], threshold, rising=False)
-    if rises.size != 2 or falls.size != 1:
-        raise WaveError("expected two rises and one fall of en")
-    worst = 0.0
-
-    # Check that the glitch drops valid
-    if np.interp(falls[0] - 1e-9, time, waves["valid"]) < threshold:
-        say("valid was not high before the glitch")
-        worst = FAILED
-    if np.interp(rises[1] - 1e-9, time, waves["valid"]) > threshold:
-        say("valid stayed high through the en glitch")
-        worst = FAILED
-
-    # Time each wake-up in its window
-    times = []
-    for number, start in enumerate(rises, start=1):
-        value, notes = wake_time(waves, start, min(start + WINDOW, time[-1]), threshold)
-        say(f"wake-up {number}: " + ", ".join(notes))
-        times.append(value)
-        worst = FAILED if value is None else max(worst, value)
-    return rises, times, worst
-
-
 def plot_wakeup(folder, output):
     # Measure wake-up as wakeup.py does
     corner, title = describe_run(folder)
     waves = read(folder / "wakeup.txt", ["en", "valid", "clk", "rst", "ph1", "o1p", "o1n", "o2p", "o2n", "bias"])
-    rises, times, worst = wake_times(waves)
+    rises, times, worst = wake_up(waves, say)
     figure_us = worst * 1e6 if worst != FAILED else FAILED
     check_reported(folder, "t_wake_us", figure_us)
     time_us = waves["time"] * 1e6

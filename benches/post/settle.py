@@ -39,27 +39,31 @@ def settling_time(time, signal, start, end, tolerance=TOLERANCE):
     return t0 + (e0 - band) * (t1 - t0) / (e0 - e1) - start, step
 
 
-def main():
-    folder = run_folder()
-    waves = read(folder / "step.txt", ["o1p", "o1n", "ph2", "rst"])
-    time = waves["time"]
-    threshold = 0.5 * float(waves["ph2"].max())
-    release = crossings(time, waves["rst"], threshold, rising=False)
+def phase_two_window(time, ph2, rst):
+    """Start and end of the first phase 2 after rst falls."""
+    threshold = 0.5 * float(ph2.max())
+    release = crossings(time, rst, threshold, rising=False)
     if release.size == 0:
         raise WaveError("rst never falls")
-    rises = crossings(time, waves["ph2"], threshold, rising=True)
-    falls = crossings(time, waves["ph2"], threshold, rising=False)
+    rises = crossings(time, ph2, threshold, rising=True)
+    falls = crossings(time, ph2, threshold, rising=False)
     rises = rises[rises > release[0]]
     if rises.size == 0:
         raise WaveError("no phase 2 after release")
     falls = falls[falls > rises[0]]
     if falls.size == 0:
         raise WaveError("phase 2 does not end in the record")
-    print(f"phase 2 from {rises[0] * 1e6:.4f} us to {falls[0] * 1e6:.4f} us", flush=True)
-    settle, step = settling_time(time, waves["o1p"] - waves["o1n"], rises[0], falls[0])
+    return rises[0], falls[0]
+
+
+def main():
+    folder = run_folder()
+    waves = read(folder / "step.txt", ["o1p", "o1n", "ph2", "rst"])
+    start, end = phase_two_window(waves["time"], waves["ph2"], waves["rst"])
+    print(f"phase 2 from {start * 1e6:.4f} us to {end * 1e6:.4f} us", flush=True)
+    settle, step = settling_time(waves["time"], waves["o1p"] - waves["o1n"], start, end)
     figure("step_v", step)
     figure("t_settle_us", settle * 1e6)
-
 
 if __name__ == "__main__":
     try:

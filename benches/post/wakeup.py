@@ -82,9 +82,8 @@ def wake_time(waves, start, stop, threshold):
     return max(times.values()), [f"{name} {value * 1e6:.2f} us" for name, value in times.items()]
 
 
-def main():
-    folder = run_folder()
-    waves = read(folder / "wakeup.txt", ["en", "valid", "clk", "rst", "ph1", "o1p", "o1n", "o2p", "o2n", "bias"])
+def wake_up(waves, say):
+    """en rises, each wake-up's time (None where a check fails) and the worst, or FAILED."""
     time = waves["time"]
     threshold = 0.5 * float(waves["clk"].max())
     rises = crossings(time, waves["en"], threshold, rising=True)
@@ -94,20 +93,28 @@ def main():
     worst = 0.0
 
     # Check that the glitch drops valid
-    valid_at_glitch = np.interp(rises[1] - 1e-9, time, waves["valid"])
     if np.interp(falls[0] - 1e-9, time, waves["valid"]) < threshold:
-        print("valid was not high before the glitch", flush=True)
+        say("valid was not high before the glitch")
         worst = FAILED
-    if valid_at_glitch > threshold:
-        print("valid stayed high through the en glitch", flush=True)
+    if np.interp(rises[1] - 1e-9, time, waves["valid"]) > threshold:
+        say("valid stayed high through the en glitch")
         worst = FAILED
-    for number, start in enumerate(rises, start=1):
-        stop = min(start + WINDOW, time[-1])
-        value, notes = wake_time(waves, start, stop, threshold)
-        print(f"wake-up {number}: " + ", ".join(notes), flush=True)
-        worst = FAILED if value is None else max(worst, value)
-    figure("t_wake_us", worst * 1e6 if worst != FAILED else FAILED)
 
+    # Time each wake-up in its window
+    times = []
+    for number, start in enumerate(rises, start=1):
+        value, notes = wake_time(waves, start, min(start + WINDOW, time[-1]), threshold)
+        say(f"wake-up {number}: " + ", ".join(notes))
+        times.append(value)
+        worst = FAILED if value is None else max(worst, value)
+    return rises, times, worst
+
+
+def main():
+    folder = run_folder()
+    waves = read(folder / "wakeup.txt", ["en", "valid", "clk", "rst", "ph1", "o1p", "o1n", "o2p", "o2n", "bias"])
+    _, _, worst = wake_up(waves, lambda text: print(text, flush=True))
+    figure("t_wake_us", worst * 1e6 if worst != FAILED else FAILED)
 
 if __name__ == "__main__":
     try:
