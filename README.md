@@ -2,7 +2,7 @@
 
 Iglarn is a second-order switched-capacitor delta-sigma modulator hard macro on SKY130 (sky130A, 1.8 V devices) for a power-management chip. It samples a ±0.8 V differential input at 256 kHz and gives a bitstream for a 1 kHz band (OSR 128), aiming at 70 dB SNDR on about 15 µW, with power-down and a defined wake-up. Its two-stage Miller OTAs carry a replica-biased triode PMOS nulling resistor that tracks the second stage's transconductance, so that the Miller zero stays on the output pole over process, supply, temperature and both clock phases.
 
-Every block is transistors of the kit. The first integrator, int1, is drawn by a gdstk script and every bench simulates its extraction; the other blocks are schematics. The behavioural model, the logic benches and the logic flow are not built yet. `signoff/pending` lists every row and part that is still open, with its reason.
+Every block is transistors of the kit. The first integrator, int1, is drawn by a gdstk script and every bench simulates its extraction; the other blocks are schematics. A Python model of the loop (model/) carries SNDR over 2^16 samples to every corner, on parameters that its bench measures from the OTAs and the netlist at that corner, and is checked against the transistors' ones density. The wake-up sequencer has a self-checking Icarus bench, a reset test, and a flow through the stock OpenROAD flow for sky130hd. `signoff/pending` lists what is still open, with its reason: only the sine run's run time.
 
 ## Design
 
@@ -29,22 +29,26 @@ The pins, operating rules and all measured figures are in the [datasheet](doc/da
 
 ## Results
 
-Figures from `.ci/run` on a clean clone: `signoff run signoff/iglarn.toml` ended in SIGNOFF OPEN (every row that fails is on `signoff/pending`) and `signoff run signoff/int1.toml` in SIGNOFF PASS. In every run int1 is simulated from the extraction of its layout and the other blocks from their schematics. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one. No figure comes from the model.
+Figures from `.ci/run` on a clean clone: `signoff run signoff/iglarn.toml` ended in SIGNOFF PASS and `signoff run signoff/int1.toml` in SIGNOFF PASS. In every transistor run int1 is simulated from the extraction of its layout and the other blocks from their schematics. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one.
 
-| Row | What | Limit | Worst figure | At |
-|---|---|---|---|---|
-| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 84.5 dB | tt |
-| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.5 µW | tt |
-| powerdown_current | Analog-rail current with en low, clock running | ≤ 200 nA | 124 nA | ff_hot at 85 C |
-| wake_up | en to bias within 5% and both integrators settled | ≤ 50 µs | 39.2 µs | ff_hot |
-| startup | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner |
-| settling, settling_drawn | int1 0.4 V differential step to 0.1% | ≤ 1.7 µs | 1.22 µs | ss_cold |
-| pm1_ph1 to pm2_ph2 | OTA phase margins in their integrators, both phases | ≥ 55° | 75.5° | ff_hot, ota1 in ph1 |
-| ones_density | Ones density at +0.5 FS, 200 cycles | 0.73 to 0.77 | 0.745 to 0.750 | every corner |
-| offset | ota1 offset, sigma of 20 samples | reported | 4.9 mV | tt |
-| area | Drawn int1 | reported | 83,539 µm² | |
+| Row | What | Limit | Worst figure | At | Source |
+|---|---|---|---|---|---|
+| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, kT/C and OTA noise (estimated from .noise) | ≥ 70 dB | 80.8 dB | ff_hot | model |
+| model_agreement | Model's ones density against the transistors' at +0.5 FS | ≤ 0.01 | 0.005 | ff_hot | model, transistors |
+| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 84.5 dB | tt | transistors |
+| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.5 µW | tt | transistors |
+| powerdown_current | Analog-rail current with en low, clock running | ≤ 200 nA | 124 nA | ff_hot at 85 C | transistors |
+| wake_up | en to bias within 5% and both integrators settled | ≤ 50 µs | 39.2 µs | ff_hot | transistors |
+| startup | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner | transistors |
+| settling, settling_drawn | int1 0.4 V differential step to 0.1% | ≤ 1.7 µs | 1.22 µs | ss_cold | extracted |
+| pm1_ph1 to pm2_ph2 | OTA phase margins in their integrators, both phases | ≥ 55° | 75.5° | ff_hot, ota1 in ph1 | extracted |
+| ones_density | Ones density at +0.5 FS, 200 cycles | 0.73 to 0.77 | 0.745 to 0.750 | every corner | transistors |
+| logic_failures, logic_reset_unknowns | Sequencer's Icarus bench and reset test | 0 | 0 | | RTL |
+| flow_violations, flow_*_slack | Sequencer through the stock OpenROAD flow, slow and fast corners, 5% derate | 0, ≥ 0 ns | 0, hold 0.20 ns at fast | | flow |
+| offset | ota1 offset, sigma of 20 samples | reported | 4.9 mV | tt | extracted |
+| area | Drawn int1 | reported | 83,539 µm² | | layout |
 
-The [datasheet](doc/datasheet.md) has every row, the OTAs' noise, pole and zero, and what is not built yet.
+The [datasheet](doc/datasheet.md) has every row, the model's parameters at each corner, the OTAs' noise, pole and zero, the sequencer's figures and the plots.
 
 ![Layout of int1](doc/int1_layout.png)
 
@@ -52,16 +56,21 @@ int1 as `make layout` draws it, 279 × 299 µm, plotted by `make layout-plot`.
 
 ## Using it
 
-You need the machine's EDA tools: ngspice 45 with its XSPICE d_cosim and Icarus bridge (`ivlng.so`), Icarus Verilog, Magic, Netgen and KLayout, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (gdstk among them), and **signoff**, the project's sign-off command. signoff runs every bench at every corner, checks the drawn int1 (DRC, LVS, extraction), and holds each figure to the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's EDA tools: ngspice 45 with its XSPICE d_cosim and Icarus bridge (`ivlng.so`), Icarus Verilog, Magic, Netgen and KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (gdstk among them), and **signoff**, the project's sign-off command. signoff runs every bench at every corner, checks the drawn int1 (DRC, LVS, extraction), and holds each figure to the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine, `bash .ci/run` installs what the project uses and runs `make test`; `make test` alone runs the tests once the packages are there.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer and int1's layout, runs the sine bench at tt (about 40 minutes on one core of this machine) and plots its spectrum to doc/spectrum_tt.png |
+| `make` | Builds the sequencer and int1's layout, runs the sine bench (about 40 minutes on one core of this machine) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
 | `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, int1.toml) |
 | `make layout` | Draws int1 into build/gds/int1.gds; `make layout-plot` also plots it to doc/int1_layout.png |
 | `make crossings` | Runs each block's shortest bench once at the crossing corners, outside CI, and writes doc/crossings.md |
+| `make logic` | Runs the sequencer's self-checking Icarus bench and its reset test |
+| `make flow` | Takes the sequencer through the stock OpenROAD flow for sky130hd into build/flow |
+| `make plots` | Runs the loopgain, step and wakeup benches at tt and plots them into doc/ |
+| `make datasheet-plots` | Plots the datasheet's curves from the run folders that `make test` leaves in build/signoff |
+| `python3 -m model FILE.json` | Runs the loop model on a parameter file, such as the one the model bench writes into its run folder |
 | `make spread` | Prints the sine figure of an ideal loop over the tone's start phase |
 | `make tables` | Characterises the kit's devices into gm/ID tables under build/sizing, which the sizing scripts read |
 | `signoff sim signoff/iglarn.toml BENCH --corner tt` | Runs one bench at one corner while you work |
@@ -74,7 +83,9 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 |---|---|
 | design/ | One subcircuit a file, and iglarn.spice, the top |
 | layout/ | int1.py, the gdstk script of the drawn int1, and its plot script |
-| rtl/ | seq.sv, the wake-up sequencer |
+| rtl/ | seq.sv, the wake-up sequencer, its Icarus benches and their runner |
+| flow/ | The sequencer's flow configuration, constraints and script for the stock OpenROAD flow |
+| model/ | The Python model of the loop |
 | sizing/ | gm/ID tables from the kit's devices, and the scripts that size each block from them |
 | benches/ | ngspice decks, one a bench; post/ holds the measurement scripts |
 | signoff/ | iglarn.toml and int1.toml, the copied limits and the pending list |

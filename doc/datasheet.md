@@ -1,10 +1,10 @@
 # Iglarn datasheet
 
-Iglarn is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator in the Boser-Wooley form, with two delaying integrators (a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25) and a 1-bit DAC that reuses the input sampling capacitors. You feed it a ±0.8 V differential input, a 256 kHz clock and two references, and it gives you a bitstream for a 1 kHz band (OSR 128) and a valid flag for your decimator.
+Iglarn is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator in the Boser-Wooley form, with two delaying integrators (a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25) and a 1-bit DAC that reuses the input sampling capacitors. You feed it a ±0.8 V differential input, a 256 kHz clock and two references, and it gives you a bitstream for a 1 kHz band (OSR 128) and a valid flag for your decimator. It reaches 80.8 dB SNDR at -6 dBFS at its worst corner (model) on 21.5 µW at tt (transistors).
 
 Each OTA is a two-stage Miller amplifier whose nulling resistor is a PMOS in triode (M8), biased from a replica of the second stage (M10, M11), so that Rz follows 1/gm6 over the corners. A MIM capacitor switched onto each integrator output in ph1 makes the OTA's load equal in both phases, so the zero sits on the output pole in both: zero over pole stays within 0.91 to 1.13 for ota1 and 0.95 to 1.17 for ota2 at every corner and in both phases.
 
-The first integrator, int1, is drawn (`make layout`), and every figure below comes from ngspice runs in which int1 is Magic's extraction of that layout and every other block is its schematic, except the noise bench's figures, which place each OTA from its own schematic file. No figure comes from the model, which is not built yet. ngspice's devices are silent in transient, so the sine figure is signal to quantization and distortion, not SNDR, and every noise figure is an estimate from .noise.
+The first integrator, int1, is drawn (`make layout`). Every transistor figure below comes from ngspice runs in which int1 is Magic's extraction of that layout and every other block is its schematic, except the figures read inside an OTA, which come from decks that place the OTA from its own schematic file. SNDR comes from the Python model (model/), whose parameters the model bench measures at each corner. ngspice's devices are silent in transient, so the transistors' sine figure is signal to quantization and distortion, and every noise figure, the model's included, is an estimate from .noise.
 
 ## Pins
 
@@ -23,52 +23,87 @@ The first integrator, int1, is drawn (`make layout`), and every figure below com
 ## Operating the macro
 
 1. Ramp vdda and vddd with en low. The sequencer has no power-on reset: en low is its only clear, so a macro that powers up with en high can start with its counters anywhere, skip the integrator reset and raise valid at once. The bias reference itself starts on a slow supply ramp with en high (the startup row below), but the sequencer does not.
-2. Raise en. The reference starts within 5 µs, the sequencer synchronises en on clk, holds rst high for 6 cycles (Ci1, Ci2 shorted, CMFB capacitors preset), and releases the integrators 8 to 9 cycles after en (31 to 35 µs).
-3. Take dout from the first rising clock edge after valid rises, 20 cycles after the release.
+2. Raise en. The reference starts within 5 µs, the sequencer synchronises en on clk, holds rst high for 6 cycles (Ci1, Ci2 shorted, CMFB capacitors preset), and releases the integrators on the 9th rising clock edge after en (31 to 35 µs).
+3. Take dout from the first rising clock edge after valid rises, on the 29th edge, 20 cycles after the release.
 4. Drop en to power down. The sequencer clears at once, without a clock edge, so an en glitch of any length lowers valid. The clock may keep running.
 
 Within each clock cycle, ph1 (clk high) samples the input on Cs1 and v1 on Cs2a, and ph2 (clk low) integrates. ph1d and ph2d follow ph1 and ph2 by about 4 ns for bottom-plate sampling, and the phases do not overlap by 15 ns (ff_hot) to 33 ns (ss_cold). The comparator fires on a pulse of 2.5 to 3.2 ns from the fall of ph2 to the fall of ph2d, so it decides on v2 once int2 has finished integrating, and its SR latch holds the bit through the next ph2.
 
+![Wake-up at tt](wakeup_tt.png)
+
+The wakeup bench at tt in the CI run below (int1 extracted): en rises at 2 µs, valid rises after the release and the 20 discarded cycles, a 1 µs en glitch after valid drops valid and the bias, and the second wake-up takes as long as the first. The dashed lines mark each wake-up's time, set by the fall of rst.
+
 ## Results
 
-From `signoff run signoff/iglarn.toml` and `signoff run signoff/int1.toml` in `.ci/run` on a clean clone. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner.
+From `signoff run signoff/iglarn.toml` and `signoff run signoff/int1.toml` in `.ci/run` on a clean clone. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: transistors with int1 extracted, the model, the RTL in Icarus, or the flow's routed netlist.
 
-| Row | What | Limit | Worst figure | At |
+| Row | What | Limit | Worst figure | At | Source |
+|---|---|---|---|---|---|
+| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, with kT/C and OTA noise | ≥ 70 dB | 80.8 dB | ff_hot | model |
+| sndr_stretch | The same, stretch row | ≥ 80 dB | 80.8 dB, met | ff_hot | model |
+| model_agreement | Model's ones density against the transistors', +0.5 FS, same window | ≤ 0.01 | 0.005 | ff_hot | model and transistors |
+| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 84.5 dB | tt | transistors |
+| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.5 µW | tt | transistors |
+| powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 124 nA | ff_hot at 85 C | transistors |
+| wake_up | en to bias within 5% and both integrators settled, over two wake-ups around a 1 µs en glitch | ≤ 50 µs | 39.2 µs | ff_hot | transistors |
+| startup | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner | transistors |
+| pm1_ph1 | ota1 phase margin in its integrator, ph1 | ≥ 55° | 75.5° | ff_hot | extracted |
+| pm1_ph2 | ota1 phase margin in its integrator, ph2 | ≥ 55° | 78.2° | ff_hot | extracted |
+| pm2_ph1 | ota2 phase margin in its integrator, ph1 | ≥ 55° | 79.7° | tt | schematic |
+| pm2_ph2 | ota2 phase margin in its integrator, ph2 | ≥ 55° | 83.2° | tt | schematic |
+| cm1_overshoot | int1 common-mode overshoot on a 50 mV vcm step | ≤ 20% | 5.5% | ff_hot | transistors |
+| cm2_overshoot | int2 common-mode overshoot on a 50 mV vcm step | ≤ 20% | 2.2% | tt | transistors |
+| settling | int1 0.4 V differential step to 0.1%, in the macro's configuration | ≤ 1.7 µs | 1.22 µs | ss_cold | extracted |
+| settling_drawn | The same step, in int1's own configuration (signoff/int1.toml) | ≤ 1.7 µs | 1.22 µs | ss_cold | extracted |
+| ones_density | Ones density at +0.5 FS, 200 cycles | 0.73 to 0.77 | 0.745 to 0.750 | every corner | transistors |
+| ones_density_mismatch | The same under mismatch, 5 samples | 0.73 to 0.77 | 0.745 to 0.755 | tt | transistors |
+| offset | ota1 offset, sigma of 20 samples, untrimmed | reported | 4.9 mV | tt | extracted |
+| area | Drawn int1, bounding box | reported | 83,539 µm² | | layout |
+| logic_failures | Failed checks of the sequencer's self-checking bench | 0 | 0 of 567,756 | | RTL |
+| logic_reset_unknowns | Unknown outputs after reset, from all registers unknown | 0 | 0 of 369 samples | | RTL |
+| flow_violations | Routing DRC, antenna and unrouted nets after the stock OpenROAD flow | 0 | 0 | | flow |
+| flow_setup_slow, flow_hold_slow | Worst slack at the slow corner (ss, 1.60 V, -40 C), 5% derate | ≥ 0 ns | 1751 ns, 0.69 ns | | flow |
+| flow_setup_fast, flow_hold_fast | Worst slack at the fast corner (ff, 1.95 V, -40 C), 5% derate | ≥ 0 ns | 1753 ns, 0.20 ns | | flow |
+| ota1_thermal, ota1_flicker | ota1 noise in band, estimates from .noise | ≤ 9.8 µV, ≤ 12.9 µV | 9.1 µV, 11.7 µV | ff_hot, ss_hot | OTA schematic |
+| ota2_thermal, ota2_flicker | ota2 noise in band, estimates from .noise | ≤ 16.7 µV, ≤ 24 µV | 15.2 µV, 21.8 µV | ff_hot, ss_hot | OTA schematic |
+| zero_pole1_ph1, zero_pole1_ph2 | ota1 zero over output pole | 0.8 to 1.25 | 0.91 to 1.13 | ss_cold, ff_hot | OTA schematic |
+| zero_pole2_ph1, zero_pole2_ph2 | ota2 zero over output pole | 0.8 to 1.25 | 0.95 to 1.17 | ff_hot, ss_cold | OTA schematic |
+| replica1_headroom, replica2_headroom | M8 gate above vssa | ≥ 0.05 V | 0.40 V | ss_cold | OTA schematic |
+| decisions_*, latch_* | Decisions against v2 beyond 30 mV, and latch changes while holding, in the sine, density and power runs | 0 | 0 | every run | transistors |
+
+The rows ota1_thermal to latch_power are the project's own: the noise rows hold the reached worst corner plus 10%, so that later work cannot lose it. int1 also passes Magic's and the kit's KLayout DRC with no error, netgen's LVS, and extraction. Four planted faults are each caught by the row they aim at:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| kick_on_enable_bar | The start-up kick's gate wired to enb | startup (the reference stays dead) |
+| cs2b_sides_halved | Cs2b drawn by halving the sides of Cs2a's MIM, a quarter of its area instead of a half | sndr (54.3 dB at ss_cold in the model) |
+| seq_discard_off_by_one | valid compares its count with one less than the discard count | logic_failures |
+| rz_well_floating | The M8 and M10 well of the drawn int1 left floating | LVS of int1 (signoff/int1.toml) |
+
+The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V and -40 C, tt with low and high passives) are in [crossings](crossings.md): every block's shortest bench meets its rows there.
+
+![Spectrum of the sine run and of the model at tt](spectrum_tt.png)
+
+Left, the bitstream of the sine run in the CI run (transistors, int1 extracted, tt, 2048 cycles); right, the model at tt over 2^16 cycles on the parameters that the model bench measured in the same CI run. The transistors' record is coarse: an ideal loop with these coefficients reads 79.9 to 91.8 dB (median 84.4 dB) at -6 dBFS over 32 start phases of the tone at 2048 cycles (`make spread`, with the same measurement code). The model's 2^16-sample figure is the precise one. Both figures subtract a DC and a sine fitted with the window's weights, then count every residual bin to 1 kHz.
+
+## Model
+
+model/ is the Boser-Wooley loop cycle by cycle in Python, with finite OTA gain (integrator leakage), GBW and slewing (slew, then linear settling, in each ph2), kT/C noise of the drawn capacitors (4kT/Cs1 at the input), and each OTA's in-band flicker and folded thermal noise from .noise, ota1's entering at int1's input with the noise gain (Cs1 + Cp)/Cs1. Its noise draws come from a fixed seed. Its equations and what it leaves out (the ph2 kick, swing limits, comparator offset, mismatch, jitter) are in model/README.md.
+
+The model bench (benches/model_bench.py) runs at each corner through the corner's header and netlist. It places ota1 and ota2 from their own schematic files, with the bias reference, and measures each OTA's DC gain in a resistive DC loop (a 1 GΩ tie from output to input, read at 0.1 Hz), its unity-gain frequency loaded as in ph2, its slew rate on its largest step in operation (read from 20 ns after the step, past the kick of the drive's edge), and its noise as the noise bench takes it. It reads Cs1, Ci1, Cs2a, Cs2b and Ci2 from the netlist (MIMs of the extracted int1, with the extracted wiring between Ci1's plates). It then runs the transistor macro at +0.5 FS for 231 cycles, counts the clock edges from the release to valid, measures the width of ph2 for the model's settling time, and runs the model.
+
+| Parameter or figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 84.5 dB | tt |
-| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.5 µW | tt |
-| powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 124 nA | ff_hot at 85 C |
-| wake_up | en to bias within 5% and both integrators settled, over two wake-ups around a 1 µs en glitch | ≤ 50 µs | 39.2 µs | ff_hot |
-| startup | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner |
-| pm1_ph1 | ota1 phase margin in its integrator, ph1 | ≥ 55° | 75.5° | ff_hot |
-| pm1_ph2 | ota1 phase margin in its integrator, ph2 | ≥ 55° | 78.2° | ff_hot |
-| pm2_ph1 | ota2 phase margin in its integrator, ph1 | ≥ 55° | 79.7° | tt |
-| pm2_ph2 | ota2 phase margin in its integrator, ph2 | ≥ 55° | 83.2° | tt |
-| cm1_overshoot | int1 common-mode overshoot on a 50 mV vcm step | ≤ 20% | 5.5% | ff_hot |
-| cm2_overshoot | int2 common-mode overshoot on a 50 mV vcm step | ≤ 20% | 2.2% | tt |
-| settling | int1 0.4 V differential step to 0.1%, in the macro's configuration | ≤ 1.7 µs | 1.22 µs | ss_cold |
-| settling_drawn | The same step, in int1's own configuration (signoff/int1.toml) | ≤ 1.7 µs | 1.22 µs | ss_cold |
-| ones_density | Ones density at +0.5 FS, 200 cycles | 0.73 to 0.77 | 0.745 to 0.750 | every corner |
-| ones_density_mismatch | The same under mismatch, 5 samples | 0.73 to 0.77 | 0.745 to 0.755 | tt |
-| offset | ota1 offset, sigma of 20 samples | reported | 4.9 mV | tt |
-| area | Drawn int1, bounding box | reported | 83,539 µm² | |
-| ota1_thermal, ota1_flicker | ota1 noise in band, estimates from .noise | ≤ 9.8 µV, ≤ 12.9 µV | 9.1 µV, 11.7 µV | ff_hot, ss_hot |
-| ota2_thermal, ota2_flicker | ota2 noise in band, estimates from .noise | ≤ 16.7 µV, ≤ 24 µV | 15.2 µV, 21.8 µV | ff_hot, ss_hot |
-| zero_pole1_ph1, zero_pole1_ph2 | ota1 zero over output pole | 0.8 to 1.25 | 0.91 to 1.13 | ss_cold, ff_hot |
-| zero_pole2_ph1, zero_pole2_ph2 | ota2 zero over output pole | 0.8 to 1.25 | 0.95 to 1.17 | ff_hot, ss_cold |
-| replica1_headroom, replica2_headroom | M8 gate above vssa | ≥ 0.05 V | 0.40 V | ss_cold |
-| decisions_*, latch_* | Decisions against v2 beyond 30 mV, and latch changes while holding, in the sine, density and power runs | 0 | 0 | every run |
-| sndr, sndr_stretch, model_agreement | SNDR with noise, and the model's density against the transistors | ≥ 70 dB, ≥ 80 dB, ≤ 0.01 | not built: the model | |
-| logic_failures, logic_reset_unknowns | Sequencer bench in Icarus | 0 | not built: the logic bench | |
-| flow_violations, flow_setup_*, flow_hold_* | Sequencer through the stock OpenROAD flow | 0, ≥ 0 ns | not built: the flow script | |
+| Cs1, Ci1 (pF a side) | 1.000, 4.046 | 1.128, 4.560 | 1.128, 4.560 | 0.879, 3.564 |
+| ota1 DC gain, GBW, slew (differential) | 58.3 dB, 2.74 MHz, 9.8 V/µs | 56.4 dB, 2.09 MHz, 6.0 V/µs | 56.3 dB, 2.16 MHz, 9.3 V/µs | 57.4 dB, 3.36 MHz, 14.9 V/µs |
+| ota2 DC gain, GBW, slew | 58.9 dB, 2.78 MHz, 4.0 V/µs | 58.9 dB, 2.05 MHz, 2.5 V/µs | 58.4 dB, 2.23 MHz, 3.6 V/µs | 56.9 dB, 3.68 MHz, 6.3 V/µs |
+| ota1 thermal, flicker (µV in band, at the input) | 7.8, 10.5 | 6.3, 10.3 | 8.4, 11.7 | 9.1, 10.9 |
+| ph2 width | 1.93 µs | 1.92 µs | 1.92 µs | 1.93 µs |
+| Release to valid | 20 cycles | 20 | 20 | 20 |
+| Ones density, transistors and model | 0.750, 0.750 | 0.745, 0.745 | 0.745, 0.745 | 0.745, 0.750 |
+| SNDR at -6 dBFS (model, noise estimated from .noise) | 82.0 dB | 81.3 dB | 80.9 dB | 80.8 dB |
 
-The rows ota1_thermal to latch_power are the project's own: the noise rows hold the reached worst corner plus 10%, so that later work cannot lose it. int1 also passes Magic's and the kit's KLayout DRC with no error, netgen's LVS, and extraction, and the planted fault rz_well_floating (the M8 and M10 well left floating) fails its LVS. The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V and -40 C, tt with low and high passives) are in [crossings](crossings.md): every block's shortest bench meets its rows there.
-
-The sine figure of a 2048-cycle record is coarse: an ideal loop with these coefficients reads 79.9 to 91.8 dB (median 84.4 dB) at -6 dBFS over 32 start phases of the tone, from `make spread` with the same measurement code. The model's 2^16-sample figure, once built, is the precise one.
-
-![Spectrum of the sine run at tt](spectrum_tt.png)
-
-The bitstream of the sine run in the CI run above (transistors, int1 extracted, tt, 2048 cycles), plotted by `benches/post/plot_spectrum.py`. The SQDR figure subtracts a DC and a sine fitted with the window's weights, then counts every residual bin to 1 kHz.
+The model bench takes about 5 minutes a corner on one core, nearly all of it the 231-cycle transistor run.
 
 ## OTAs
 
@@ -87,9 +122,30 @@ Figures from the noise bench, which places ota1 and ota2 from their own schemati
 
 ota1 draws 1.5 times the first stage and 1.25 times the second stage that the plan budgeted, for noise (a larger Cc with gm1 raised to keep GBW) and for settling on the drawn int1 (the output slews back the ph2 kick through the M7 sink). That is why the active power is about 21.5 µW, not 15 µW.
 
+![Loop gain of both OTAs in both phases at tt](loopgain_tt.png)
+
+The loopgain bench at tt in the CI run (Tian's probe, int1 extracted, int2 schematic), with each OTA inside its integrator and the switches held in ph1 or ph2. The phase stays near -90° from about 30 kHz up to the crossing, which is the tracking resistor at work. Below a few kHz the curves show the bench's 10 MΩ DC ties, not the OTAs: the OTAs' own DC gain is in the model table above.
+
+![Step of int1 at tt](step_tt.png)
+
+The step bench at tt in the CI run: int1 extracted, a 0.4 V differential step against the opposite reference, with the ph2 kick and the slew back through the M7 sink. The lower axis shows the error to the final value and the ±0.1% band.
+
 ## Offset
 
-The offset bench holds int1 in reset, with ota1 in unity feedback, over 20 fixed-seed mismatch samples at tt. The offset at ota1's input has a sigma of 4.9 mV (CI run above, int1 extracted). It reaches the macro's input with the noise gain (Cs1 + Cp)/Cs1, about 1.08, so the input-referred offset is about 5.3 mV (sigma). The macro has no trim, so you must remove the offset after the decimator if your application needs to.
+The offset bench holds int1 in reset, with ota1 in unity feedback, over 20 fixed-seed mismatch samples at tt. The offset at ota1's input has a sigma of 4.9 mV (CI run, int1 extracted). It reaches the macro's input with the noise gain (Cs1 + Cp)/Cs1, about 1.08, so the input-referred offset is about 5.3 mV (sigma). The macro has no trim, so you must remove the offset after the decimator if your application needs to.
+
+## Sequencer
+
+rtl/seq.sv runs inside every whole-macro bench through ngspice's d_cosim on Icarus. Its self-checking bench (rtl/seq_tb.sv) compares rst, valid and dout with a reference model written from the rules (two synchroniser stages, 6 reset cycles, 20 discarded cycles, dout on the falling edge, an asynchronous clear on en low) just before and after every clock edge and after every change of en, over en rising at 14 phases of the clock, en glitches from 1 ns to two cycles before the release, between the release and valid and after valid, and random bits. The reset test (rtl/seq_reset_tb.sv) starts with all 10 register bits unknown, runs the clock with en unknown, then drops en and counts any unknown output from there. `make logic` runs both.
+
+`make flow` takes module seq through the stock OpenROAD-flow-scripts for sky130hd (flow/), with its slow and fast corners, a 5% derate and the clock at 256 kHz. The routed block has no violation, and its worst slack is on the dout output at setup and on the synchroniser at hold.
+
+| Figure | Value |
+|---|---|
+| Core area (die 60 × 60 µm) | 2,432 µm² |
+| Standard-cell area, without fill | 562 µm² |
+| Cells | 29 |
+| Flow run time | about 80 s on one thread |
 
 ## Layout
 
@@ -103,17 +159,8 @@ Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol
 
 | Bench | Corners and samples | Run time on one core |
 |---|---|---|
-| sine (2048 cycles after valid) | tt | 40 minutes; over the plan's 20, listed as pending |
-| density (240 cycles) | 4 corners and 5 mismatch samples | 4.5 to 4.8 minutes each |
+| sine (2048 cycles after valid) | tt | 40 minutes |
+| density, model (231 cycles each) | 4 corners and 5 mismatch samples; 4 corners and the Cs2b fault's 4 | about 4.5 and 5 minutes each |
 | power, wakeup, cmstep | tt; 4 corners; 4 corners | 1.9, 1.2 and 1.0 minutes |
 
-The last CI run took 49 minutes of wall time on this machine's 8 cores and 105 CPU-minutes, from the times that .ci/run prints (an earlier run of the same benches, 47 minutes and 96 CPU-minutes); the run times are those of its run folders.
-
-## Not built yet
-
-| Part | Rows |
-|---|---|
-| The Python model and its bench | sndr, sndr_stretch, model_agreement |
-| The sequencer's Icarus bench and reset test | logic_failures, logic_reset_unknowns |
-| The sequencer's OpenROAD flow | flow_violations, flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast |
-| The circuit fault that moves a model figure, and the logic fault | faults |
+The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet at 40 minutes after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time).

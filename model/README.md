@@ -65,7 +65,7 @@ tests/cases/model_ideal.json is `ideal()`. tests/cases/model_budget.json holds t
 
 ## Results
 
-Run with `python3 -m model` and `python3 -m pytest -q -s tests/test_model.py` on this machine. No corner parameters from the bench have been run yet, and the model has not been compared with the transistors.
+Run with `python3 -m model` and `python3 -m pytest -q -s tests/test_model.py` on this machine, on the test inputs below. The figures on each corner's measured parameters, and the comparison with the transistors, come from the model bench (benches/model_bench.py) and are in the datasheet.
 
 | Case | sndr_db | ones_density | Notes |
 |---|---|---|---|
