@@ -79,3 +79,9 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 **A tail of one unit did not move the model.** ota1's tail drawn with one unit instead of six cut its GBW from 2.7 to 0.55 MHz, and the model still read 80.4 dB against 82.0 dB at tt, because incomplete linear settling only scales an integrator's gain, which a 1-bit loop absorbs, and the slew rate that the bench reads stayed at 4.1 V/µs. The circuit fault is Cs2b drawn by halving the sides of Cs2a's unit, a quarter of Cs2a's area: b1·a2/b2 doubles, and the model reads 54.3 dB at ss_cold.
 
 **Leakage is too small to see in one run.** At an OTA gain of 100 the predicted in-band noise rise is 0.86 dB, less than the ±1 dB that one run of a 1-bit loop scatters by, so the test reads 62 to 250 Hz, where the leak adds about 7 dB, summed over 8 seeds. A 1 µV dither set a white floor in the lowest bins; 1 nV does not.
+
+## Logic
+
+**Icarus rejected the bench's tables.** Icarus 13 refuses unpacked array localparams, and Icarus 12 (also on this machine, at /usr/bin) refuses fixed-size arrays with '{} initialisers. The bench's phase and glitch tables are dynamic arrays with initialisers, which both versions compile.
+
+**The flow's first routing pass left violations.** The detailed router's first pass on the sequencer ended with 4 DRC violations; its second pass cleared them, and the flow reports 0. The router warns on every via layer that LEF58_ENCLOSURE without a cut class is not supported.
