@@ -76,7 +76,7 @@ The rows ota1_thermal to latch_power are the project's own: the noise rows hold 
 | Fault | Slip | Caught by |
 |---|---|---|
 | kick_on_enable_bar | The start-up kick's gate wired to enb | startup (the reference stays dead) |
-| cs2b_sides_halved | Cs2b drawn by halving the sides of Cs2a's MIM, a quarter of its area instead of a half | sndr (54.3 dB at ss_cold in the model) |
+| cs2b_sides_halved | Cs2b drawn by halving the sides of Cs2a's MIM, a quarter of its area instead of a half | sndr (53.5 to 54.3 dB in the model over the corners) |
 | seq_discard_off_by_one | valid compares its count with one less than the discard count | logic_failures |
 | rz_well_floating | The M8 and M10 well of the drawn int1 left floating | LVS of int1 (signoff/int1.toml) |
 
@@ -159,8 +159,10 @@ Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol
 
 | Bench | Corners and samples | Run time on one core |
 |---|---|---|
-| sine (2048 cycles after valid) | tt | 40 minutes |
-| density, model (231 cycles each) | 4 corners and 5 mismatch samples; 4 corners and the Cs2b fault's 4 | about 4.5 and 5 minutes each |
+| sine (2048 cycles after valid) | tt | 40 minutes alone, 43 minutes beside the other runs in CI |
+| density, model (231 cycles each) | 4 corners and 5 mismatch samples; 4 corners and the Cs2b fault's 4 | 4.7 and 5.2 to 5.7 minutes each |
 | power, wakeup, cmstep | tt; 4 corners; 4 corners | 1.9, 1.2 and 1.0 minutes |
 
 The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet at 40 minutes after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time).
+
+The last CI run (`.ci/run` on a clean clone, every figure above) took 59 minutes of wall time on this machine's 8 cores and 145.6 CPU-minutes, against the plan's 30 minutes and 150 CPU-minutes. Both configurations ended in SIGNOFF PASS, with every planted fault caught.
