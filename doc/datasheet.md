@@ -165,4 +165,4 @@ Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol
 
 The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet at 40 minutes after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time).
 
-The last CI run (`.ci/run` on a clean clone, every figure above) took 59 minutes of wall time on this machine's 8 cores and 145.6 CPU-minutes, against the plan's 30 minutes and 150 CPU-minutes. Both configurations ended in SIGNOFF PASS, with every planted fault caught.
+The last CI run (`.ci/run` on a clean clone, every figure above) took 56 minutes of wall time on this machine's 8 cores and 138.9 CPU-minutes, against the plan's 30 minutes and 150 CPU-minutes. Both configurations ended in SIGNOFF PASS, with every planted fault caught.
