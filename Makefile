@@ -1,10 +1,12 @@
 # Iglarn build and checks
 
+SHELL := bash
 PYTHON ?= python3
 CONFIG := signoff/iglarn.toml
 CORNER ?= tt
 
 .PHONY: all rtl tables sine test signoff clean layout layout-plot spread flow logic plots datasheet-plots
+.PHONY: $(DRAWN:%=layout-%)
 
 # Run the sine and model benches at tt and plot both spectra
 all: sine
@@ -15,13 +17,17 @@ build/rtl/seq.vvp: rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s seq_cosim -o $@ $<
 
-# Draw int1; the script is quick, so it always runs
-layout:
-	$(PYTHON) layout/int1.py --out build/gds/int1.gds
+# Draw every drawn block; the scripts are quick, so they always run
+DRAWN := int1 int2 comp refsw
 
-# Plot the drawn int1 for the documents
+layout: $(DRAWN:%=layout-%)
+
+$(DRAWN:%=layout-%): layout-%:
+	$(PYTHON) layout/$*.py --out build/gds/$*.gds
+
+# Plot each drawn block for the documents
 layout-plot: layout
-	$(PYTHON) layout/plot_int1.py build/gds/int1.gds doc/int1_layout.png
+	for block in $(DRAWN); do $(PYTHON) layout/plot.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 tables:
 	$(PYTHON) sizing/characterize.py
@@ -34,9 +40,21 @@ sine: rtl layout
 # Run the measurement tests, then every configuration in signoff/ whole
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
+# The configurations run side by side, each line tagged with its name, because the sine record
+# alone takes most of the run; each verdict is printed again at the end.
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in $(CONFIGS); do echo "make: signoff run $$config"; signoff run $$config || status=1; done; exit $$status
+	mkdir -p build/logs
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "make: signoff run $$config"; \
+	  ( set -o pipefail; signoff run $$config 2>&1 | tee build/logs/$$name.log | sed -u "s/^/[$$name] /"; \
+	    echo $$? > build/logs/$$name.status ) & \
+	done; wait
+	status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "make: $$config: $$(tail -n 1 build/logs/$$name.log) (exit $$(cat build/logs/$$name.status))"; \
+	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # Take the sequencer through the stock OpenROAD flow for sky130hd
 flow:

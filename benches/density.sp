@@ -7,12 +7,12 @@ vinp inp_source 0 1.1
 vinn inn_source 0 0.7
 
 * Enable after 2 us
-ven en 0 pwl(0 0 2u 0 2.002u {vdd})
+ven en_source 0 pwl(0 0 2u 0 2.002u {vdd})
 
 .control
 set num_threads=1
 * Save the bitstream and what the decision check reads
-save clk valid dout xdut.phc xdut.v2p xdut.v2n xdut.bit
+save clk valid dout xdut.phc xdut.v2p xdut.v2n xdut.bit xdut.xdac.on xdut.xdac.on_n xdut.xdac.cross xdut.xdac.cross_n
 * Run 231 cycles: valid rises about 29 cycles after en, and the window is the next 200
 tran 100n 904u 0 200n
 let phc = xdut.phc
@@ -23,5 +23,10 @@ set wr_vecnames
 set wr_singlescale
 wrdata density.txt clk valid dout
 wrdata decisions.txt phc v2p v2n bit
+let on = xdut.xdac.on
+let on_n = xdut.xdac.on_n
+let cross = xdut.xdac.cross
+let cross_n = xdut.xdac.cross_n
+wrdata switches.txt on on_n cross cross_n
 .endc
 .end

@@ -12,9 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT / "benches" / "post"), str(ROOT)]
 
-from amplifier import coupling, dc_gain, high_time, release_cycles, worst_slew  # noqa: E402
-from bitstream import bits_after_valid  # noqa: E402
-from density import WINDOW_CYCLES, ones_density  # noqa: E402
+from amplifier import coupling, dc_gain, high_time, worst_slew  # noqa: E402
 from noise import between, capacitors, measure, read_columns, read_values, series, unity_gain_frequency  # noqa: E402
 from waves import WaveError, figure, read  # noqa: E402
 
@@ -176,38 +174,18 @@ def amplifiers(folder, cells, caps):
     return results
 
 
-def transistor_run(folder):
-    """Ones density of the transistor macro over the window, the release count and ph2's width."""
-    folder.mkdir(parents=True, exist_ok=True)
-
-    # Compile the sequencer into the run folder, as make rtl does, so that no built file is shared
-    vvp = folder / "seq.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-s", "seq_cosim", "-o", str(vvp), str(ROOT / "rtl" / "seq.sv")],
-                              capture_output=True, text=True)
-    if compiled.returncode != 0 or not vvp.is_file():
-        raise WaveError(f"iverilog failed on rtl/seq.sv: {compiled.stderr.strip()}")
-    body = flatten(ROOT / "benches" / "model_run.sp").split("\n", 1)[1]
-    built = str(ROOT / "build" / "rtl" / "seq.vvp")
-    if body.count(built) != 1:
-        raise WaveError(f"the macro's deck does not name {built} once")
-    body = body.replace(built, str(vvp))
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    simulate(folder, "Iglarn transistor run for the model's ones density",
-             f".include {header}\n.include {netlist}\n{body}")
-    waves = read(folder / "model_run.txt", ["clk", "valid", "dout", "rst", "ph2"])
-    threshold = 0.5 * float(waves["clk"].max())
-    bits, start = bits_after_valid(waves, WINDOW_CYCLES, threshold)
-    print(f"model: valid rose at {start * 1e6:.3f} us; counting {WINDOW_CYCLES} cycles", flush=True)
-    discard = release_cycles(waves["time"], waves["clk"], waves["rst"], waves["valid"], threshold)
-    width = high_time(waves["time"], waves["ph2"], threshold)
-    return ones_density(bits), discard, width
+def phase_two_width(folder, header):
+    """ph2's width from a few cycles of this corner's clock generator, each phase on 100 fF."""
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    simulate(folder, "Iglarn clock phases for the model",
+             f".include {header}\n{subcircuit(netlist, 'clkgen')}\n{deck_body(ROOT / 'benches' / 'model_clock.sp')}")
+    waves = read(folder / "model_clock.txt", ["ph2"])
+    return high_time(waves["time"], waves["ph2"], 0.5 * float(waves["ph2"].max()))
 
 
-def main():
+def loop_at_corner(folder, header, ph2_width):
+    """Measure both OTAs and read the drawn capacitors at this corner, and write the model's parameters."""
     values = environment()
-    folder = Path(values["SIGNOFF_DIR"])
-    header = values["SIGNOFF_HEADER"]
     cells = ota_cells(header)
 
     # Measure each OTA's noise as the noise bench does
@@ -221,11 +199,6 @@ def main():
     # Measure gain, GBW and slew
     print("model: OTA gain, GBW and slew", flush=True)
     amplifier = amplifiers(folder / "amplifier", cells, caps)
-
-    # Run the transistor macro at +0.5 FS
-    print("model: transistor run at +0.5 FS", flush=True)
-    transistor_ones, discard, ph2_width = transistor_run(folder / "run")
-    figure("release_cycles", discard)
     figure("ph2_width_us", ph2_width * 1e6)
 
     # Write the model's parameters
@@ -245,16 +218,22 @@ def main():
         figure(f"{ota}_flicker_uv", noise_results[ota]["flicker"] * 1e6)
     path = folder / "model_parameters.json"
     path.write_text(json.dumps(parameters, indent=2) + "\n")
-    loop = loop_parameters.load(path)
+    return loop_parameters.load(path)
+
+
+def main():
+    folder = Path(environment()["SIGNOFF_DIR"])
+    header = environment()["SIGNOFF_HEADER"]
+
+    # Time phase 2 on the clock generator alone
+    print("model: clock phases", flush=True)
+    ph2_width = phase_two_width(folder / "clock", header)
+    loop = loop_at_corner(folder, header, ph2_width)
 
     # Run the model
     # The noise in the model is an estimate from .noise: ngspice's devices are silent in transient.
     print("model: loop model, -6 dBFS over 2^16 samples (OTA noise estimated from .noise)", flush=True)
     figure("sndr_db", loop_measure.sndr_db(loop, LOOP_SEED))
-    model_ones = loop_measure.ones_density(loop, INPUT_DIFF, LOOP_SEED, discard=discard, count=WINDOW_CYCLES)
-    figure("transistor_ones", transistor_ones)
-    figure("model_ones", model_ones)
-    figure("density_error", abs(model_ones - transistor_ones))
 
 
 if __name__ == "__main__":

@@ -28,14 +28,26 @@ vinp inp_source 0 1.3
 rinp inp_source inp 1k
 vinn inn_source 0 0.5
 rinn inn_source inn 1k
-vbit bit 0 0
-vbitb bitb 0 {vdd}
+vbit bit_source 0 0
+rbit bit_source bit 1k
+vbitb bitb_source 0 {vdd}
+rbitb bitb_source bitb 1k
 
-* Clock, enable, and release on the fifth rising edge
-vclk clk 0 pulse(0 {vdd} 0 2n 2n {0.5/256k - 2n} {1/256k})
-ven en 0 {vdd}
-vrst rst 0 pwl(0 {vdd} 19.53125u {vdd} 19.53325u 0)
-vrstb rstb 0 pwl(0 0 19.53125u 0 19.53325u {vdd})
+* Clock at 256 kHz, release on the fifth rising edge, and hold the first phase 2 for 9.9 us
+* The settling figure is judged against the value that the output settles to, which the held phase
+* gives; against the end of a 1.93 us phase, a tail still moving would shrink its own error.
+vclk clk_source 0 pwl(0 0 0.002000u {vdd} 1.953125u {vdd} 1.955125u 0 3.906250u 0
++ 3.908250u {vdd} 5.859375u {vdd} 5.861375u 0 7.812500u 0 7.814500u {vdd} 9.765625u {vdd}
++ 9.767625u 0 11.718750u 0 11.720750u {vdd} 13.671875u {vdd} 13.673875u 0 15.625000u 0
++ 15.627000u {vdd} 17.578125u {vdd} 17.580125u 0 19.531250u 0 19.533250u {vdd} 21.484375u {vdd}
++ 21.486375u 0 31.384375u 0 31.386375u {vdd})
+rclk clk_source clk 1k
+ven en_source 0 {vdd}
+ren en_source en 1k
+vrst rst_source 0 pwl(0 {vdd} 19.53125u {vdd} 19.53325u 0)
+rrst rst_source rst 1k
+vrstb rstb_source 0 pwl(0 0 19.53125u 0 19.53325u {vdd})
+rrstb rstb_source rstb 1k
 
 * Place blocks with their real loads
 xbias vdda vssa en ib1 ib2 ibr1 ibr2 ibias
@@ -50,7 +62,7 @@ xdac bit bitb ph2d ph2db refp refn d1p d1n d2p d2n vdda vssa refsw
 .control
 set num_threads=1
 save o1p o1n ph2 rst
-tran 1n 24u 0 5n
+tran 1n 32u 0 5n
 set wr_vecnames
 set wr_singlescale
 wrdata step.txt o1p o1n ph2 rst

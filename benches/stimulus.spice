@@ -23,8 +23,11 @@ crefn refn 0 10p
 rvcm vcm_source vcm 100
 cvcm vcm 0 10p
 
-* Drive clock at 256 kHz with 2 ns edges
-vclk clk 0 pulse(0 {vdd} 0 2n 2n {0.5/256k - 2n} {1/256k})
+* Drive clock at 256 kHz with 2 ns edges, and en, through the driver's resistance
+* The bench's own en_source source sets en's timing.
+vclk clk_source 0 pulse(0 {vdd} 0 2n 2n {0.5/256k - 2n} {1/256k})
+rclk clk_source clk 1k
+ren en_source en 1k
 
 * Feed input through 1 kOhm
 rinp inp_source inp 1k

@@ -6,12 +6,12 @@ Iglarn wake-up
 vvcm vcm_source 0 0.9
 vinp inp_source 0 0.9
 vinn inn_source 0 0.9
-ven en 0 pwl(0 0 2u 0 2.002u {vdd} 118u {vdd} 118.002u 0 119u 0 119.002u {vdd})
+ven en_source 0 pwl(0 0 2u 0 2.002u {vdd} 118u {vdd} 118.002u 0 119u 0 119.002u {vdd})
 
 .control
 set num_threads=1
 * Read the bias at ibias's output device to ota1, never inside int1
-save en valid clk xdut.rst xdut.ph1 xdut.v1p xdut.v1n xdut.v2p xdut.v2n @m.xdut.xbias.xmib1.msky130_fd_pr__pfet_01v8[id]
+save en valid clk xdut.rst xdut.ph1 xdut.v1p xdut.v1n xdut.v2p xdut.v2n @m.xdut.xbias.xmib1.msky130_fd_pr__pfet_01v8[id] xdut.xdac.on xdut.xdac.on_n xdut.xdac.cross xdut.xdac.cross_n
 tran 100n 219.5u 0 200n
 let rst = xdut.rst
 let ph1 = xdut.ph1
@@ -23,5 +23,10 @@ let bias = @m.xdut.xbias.xmib1.msky130_fd_pr__pfet_01v8[id]
 set wr_vecnames
 set wr_singlescale
 wrdata wakeup.txt en valid clk rst ph1 o1p o1n o2p o2n bias
+let on = xdut.xdac.on
+let on_n = xdut.xdac.on_n
+let cross = xdut.xdac.cross
+let cross_n = xdut.xdac.cross_n
+wrdata switches.txt on on_n cross cross_n
 .endc
 .end

@@ -3,9 +3,10 @@
 
 * Every PFET is at least 0.5 um long: the 0.15 um pfet_01v8 leaks about 1.7 nA/um at ff_hot, and
 * most outputs sit low in power-down. Each phase and its delayed phase rise from the same gate, so
-* they switch together; four long devices set the delays, with no chain of inverters behind them.
+* they switch together; five long devices set the delays, with no chain of inverters behind them.
 * In simulation every separate edge costs time points, so the outputs switch in three groups a clock
-* edge: the old phase falls, its delayed phase falls, the new phase rises.
+* edge: the old phase falls, its delayed phase falls, the new phase rises. On the clock's rising edge
+* the comparator's pulse adds a fourth, 4 ns after ph2d falls.
 
 * Invert en
 xm1 enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -75,22 +76,24 @@ xm41 free1 ph2d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1
 xm42 free1 ph2d vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc2 free1 vssa sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* Pulse phc = nor(ph2, ph2db, start2) from the fall of ph2 to the fall of ph2d
-* The comparator decides once ph2 is off, while v2 is quiet and int2's CMFB no longer samples it,
-* and is back in reset before the step grows. A StrongARM left latched through long steps flipped
-* at random in simulation, and a phc 0.6 ns behind ph1 read v2 after int2's ph1 load equaliser had
-* moved it, deciding against 86 mV. start2 rises before ph2db falls, so phc stays low as phase 2
-* starts; start2 and ph2 are low and ph2db high with en low.
-xm43 phc ph2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm44 phc ph2db vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm45 phc start2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm46 stackc1 start2 vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm47 stackc2 ph2db stackc1 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm48 phc ph2 stackc2 vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Delay the rise of phc_end after ph2d falls: 0.42/4 PFET, about 7 ns at tt
+xm43 phc_end ph2d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xm44 phc_end ph2d vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Pulse phc = nor(ph2d, phc_end) from the fall of ph2d for the delay above
+* The comparator decides once every DAC switch is open, so a new bit never reaches a closed switch
+* and the references take no signal-dependent charge; v2 has held since ph2 fell, and ph1 rises 11
+* to 29 ns later. Keep the pulse short: a StrongARM left latched through the quiet time before ph1,
+* where the simulator takes long steps, flipped its latch and the bit in 8 of 61 cycles.
+xm45 phc ph2d vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm46 phc phc_end vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm47 stackc phc_end vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm48 phc ph2d stackc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Estimated wire loads
 cw_start1b start1b vssa 3f
 cw_start2 start2 vssa 3f
 cw_busy1 busy1 vssa 5f
+cw_phc_end phc_end vssa 2f
 cw_free1 free1 vssa 5f
 .ends clkgen

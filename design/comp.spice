@@ -1,11 +1,16 @@
 * StrongARM comparator with SR latch
 .subckt comp inp inn clk bit bitb vdda vssa
 
-* Tail and input pair
-xm1 tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Tail, two units mirrored about the axis
+xm1a tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xm1b tail clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Input pair, two units a side, mirrored about the axis with a dummy outside each side
 * 1 um2 gates keep offset and kickback small on the 1 pF integrator output
-xm2 xa inp tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3 xb inn tail vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm2a xa inp tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm2b xa inp tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3a xb inn tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm3b xb inn tail vssa sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Cross-coupled latch, tau about 20 ps at ss_cold
 xm4 oa ob xa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -48,12 +53,4 @@ xm28 bit qb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 
 xm29 bit qb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm30 bitb q vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm31 bitb q vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* Wire loads
-cw_oa oa vssa 1f
-cw_ob ob vssa 1f
-cw_q q vssa 1f
-cw_qb qb vssa 1f
-cw_bit bit vssa 2f
-cw_bitb bitb vssa 2f
 .ends comp

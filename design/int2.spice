@@ -53,12 +53,6 @@ xmcn xn en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xmcb ib enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ tail off
 xmcc c2 enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ sinks off
 xmcr ra en vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ replica well to the rail
-
-* Load wires
-cw_xp xp vssa 5f
-cw_xn xn vssa 5f
-cw_op op vssa 15f
-cw_on on vssa 15f
 .ends ota2
 
 .subckt int2_switch a b on off vdda vssa
@@ -89,14 +83,17 @@ xsap o1p dap ph1d ph1db vdda vssa int2_switch
 xsan o1n dan ph1d ph1db vdda vssa int2_switch
 xsbp dap vcm ph2d ph2db vdda vssa int2_switch
 xsbn dan vcm ph2d ph2db vdda vssa int2_switch
-xcap tp dap sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ Cs2a 0.5 pF: a2 = 0.5
-xcan tn dan sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
+* Cs2a, Cs2b and Ci2 are 0.25 pF units of one array in the layout, Cs2a and Ci2 in common centroid.
+xcap1 tp dap sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cs2a 0.5 pF, two units: a2 = 0.5
+xcap2 tp dap sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcan1 tn dan sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcan2 tn dan sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * Sample vcm on Cs2b
 * refsw drives d2p and d2n in ph2.
 xsvp d2p vcm ph1d ph1db vdda vssa int2_switch
 xsvn d2n vcm ph1d ph1db vdda vssa int2_switch
-xcbp tp d2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cs2b 0.25 pF: b2 = 0.25
+xcbp tp d2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Cs2b 0.25 pF, one unit: b2 = 0.25
 xcbn tn d2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * Switch shared top plates
@@ -106,8 +103,14 @@ xsgp tp s2p ph2 ph2b vdda vssa int2_switch
 xsgn tn s2n ph2 ph2b vdda vssa int2_switch
 
 * Integrate onto Ci2
-xcip s2p f2p sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21 $ Ci2 1 pF
-xcin s2n f2n sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xcip1 s2p f2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ Ci2 1 pF, four units
+xcip2 s2p f2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcip3 s2p f2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcip4 s2p f2p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcin1 s2n f2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcin2 s2n f2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcin3 s2n f2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcin4 s2n f2n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
 
 * Equalise load between phases
 * Holding in ph1, ota2 drives only the comparator; this cap puts the output pole where Rz was set.
@@ -138,17 +141,4 @@ xw4n wbn c2 ph2 ph2b vdda vssa int2_switch
 xpop o2p vcm preset presetb vdda vssa int2_switch
 xpon o2n vcm preset presetb vdda vssa int2_switch
 xpc c2 ib preset presetb vdda vssa int2_switch
-
-* Load wires
-cw_dap dap vssa 30f
-cw_dan dan vssa 30f
-cw_d2p d2p vssa 20f
-cw_d2n d2n vssa 20f
-cw_tp tp vssa 15f
-cw_tn tn vssa 15f
-cw_s2p s2p vssa 10f
-cw_s2n s2n vssa 10f
-cw_f2p f2p vssa 40f
-cw_f2n f2n vssa 40f
-cw_c2 c2 vssa 5f
 .ends int2

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design was finished: once before design, and once more by reading the plan and the specification after the first cut had begun. The landed first cut was then reviewed with its netlists, benches and figures. Each row gives the failing case, its severity, the fix taken and what covers it in this project. Severity is *blocking* where the case would have failed a row, *risk* where it would have put a row at risk, and *minor* otherwise.
+The plan was reviewed twice before design was finished: once before design, and once more by reading the plan and the specification after the first cut had begun. The landed first cut was then reviewed with its netlists, benches and figures, and so was the finished specification, together with the plan for drawing the remaining blocks. Each row gives the failing case, its severity, the fix taken and what covers it in this project. Severity is *blocking* where the case would have failed a row, *risk* where it would have put a row at risk, and *minor* otherwise.
 
 First review
 ------------
@@ -176,3 +176,76 @@ Review of the first cut
      - minor
      - Cs1 is two and Ci1 eight 0.5 pF units a side, and Cc three, in both the schematic and the layout.
      - lvs of int1 (signoff/int1.toml)
+
+Review of the finished specification
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 23
+     - The step bench judged settling against the value at the end of ph2, so a slow tail shrank its own error: a single pole of τ = 0.26 µs read 1.67 µs against the 1.80 µs it takes.
+     - risk
+     - The step deck holds its first ph2 after release for 9.9 µs and takes the final value from the end of that hold; time still runs from the rise of ph2. settle.py fails on a phase shorter than 5 µs.
+     - settling, settling_drawn (``tests/test_settle.py``: τ = 0.26 µs reads 1.80 µs on a held phase, 1.67 µs on a 1.93 µs one)
+   * - 24
+     - The comparator fired while ph2d was high, so new bits reached closed DAC switches, and both switch sets of a side conducted for 10.3 ns in 61 cycles at tt.
+     - risk
+     - phc is a pulse of about 4 ns from the fall of ph2d (11 to 29 ns before ph1 rises). refsw's NMOS gates are NORs that each take the other set's gate, and its PMOS gates are their inverses, so the decode breaks before it makes. The power run prints the charge each reference supplies a cycle.
+     - dac_overlap_density, _agreement, _wakeup, _cmstep, _powerdown, _power and _sine (max 0 ns; ``tests/test_overlap.py``); refp_charge_fc and refn_charge_fc printed by power
+   * - 25
+     - A looser step decides wrongly at clock edges that transistors make: xtrtol 2 cost two decisions and 12 dB over a whole sine record.
+     - risk
+     - Every record stays at the trtol of 1 that XSPICE sets. Moving the comparator's pulse met the same hazard again: held until ph1, the StrongARM flipped in the long steps before ph1 in 8 of 61 cycles, so the pulse ends 4 ns after it starts.
+     - decisions_* and latch_* rows in every whole-macro run, the agreement run included
+   * - 26
+     - clk and en came straight from voltage sources, and the block benches drove switch gates from ideal sources.
+     - minor
+     - Every bench drives clk and en through 1 kΩ; step.sp and loopgain.sp drive bit, rst and the held phases through 1 kΩ, and the model's clock deck likewise.
+     - every bench deck
+   * - 27
+     - Power-down reported the analog rail alone; vddd drew 134 nA from seqbuf's 0.15 µm PFETs, and 79 nA was pushed into vcm after a cold start.
+     - minor
+     - The powerdown bench prints the current of vddd, vcm, refp, refn, inp and inn in both states. seqbuf's PFETs are 3/0.35 µm: vddd 0.05 nA at ff_hot.
+     - powerdown_vddd (≤ 10 nA at 85 C); the datasheet lists every pin's current
+   * - 28
+     - cmstep accepted any response of 1 mV or more to the 50 mV step.
+     - minor
+     - The outputs' common mode must follow the step within the bench's stated 15% before the overshoot is read. The input and references keep their 0.9 V common mode, so the outputs follow by 90 to 96%; 8 cycles are averaged on each side of the step.
+     - cm1_overshoot, cm2_overshoot (``tests/test_cmstep.py``)
+   * - 29
+     - Active power is 21.5 µW at tt, 40% over the specification's 15 µW.
+     - minor
+     - Not yet taken: a class-AB output in ota1 comes after every block is drawn, and int1 is then redrawn.
+     - active_power (≤ 30 µW, met); listed in signoff/pending
+   * - 30
+     - A fault in a drawn block's schematic no longer reaches the extraction that the benches simulate.
+     - blocking
+     - cs2b_sides_halved patches design/int2.spice, from which layout/int2.py draws Cs2b, and rebuilds with make layout. kick_on_enable_bar moves likewise when ibias is drawn.
+     - the faults themselves (sndr catches cs2b_sides_halved with int2 drawn)
+   * - 31
+     - The wake-up bench reads the bias through a device probe inside ibias, which a drawn ibias voids.
+     - blocking
+     - Not yet taken: the bias moves to v(ib1) or the cycle-averaged vdda current before ibias is drawn.
+     - wake_up; listed in signoff/pending with ibias's layout
+   * - 32
+     - The core cannot pass LVS as planned: vssa and vssd share the substrate, and the top holds XSPICE elements and ideal wire loads.
+     - blocking
+     - Not yet taken: design/core.spice without XSPICE or ideal elements, and one ground or layer 81/53, when the core is drawn.
+     - lvs of the core; listed in signoff/pending
+   * - 33
+     - The CPU budget did not close with every block drawn, because the model's fault reran four transistor records.
+     - blocking
+     - The agreement bench runs the transistor record and the model's ones density; the model bench runs only the OTA decks, a clock deck for ph2's width, and the loop model, so cs2b_sides_halved reruns seconds a corner. The sine run is listed first, and the configurations run side by side.
+     - .ci/run prints its wall time and CPU-minutes
+   * - 34
+     - The chop mode as first written swapped the reference too, which puts the loop's poles at ±1.41.
+     - blocking
+     - Not yet taken: the chop mode swaps the input only and exchanges the sides of Ci1 and Ci2; it comes after the core.
+     - the chop mode's rows, when it is built

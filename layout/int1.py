@@ -1,7 +1,8 @@
 """int1 layout: Iglarn's first integrator drawn with gdstk
 
 Reads the unit counts and sizes of ota1 from design/int1.spice, draws every device, the unit MIM
-capacitors and the wiring of int1 in one flat cell, and writes build/gds/int1.gds.
+capacitors and the wiring of int1 in one flat cell, and writes build/gds/int1.gds. layout/int2.py
+draws the second integrator with this script's devices, rings, array columns and wiring.
 
 Wiring: each transistor row sends its source and drain pins to the channel on one side and its
 gates to the channel on the other, on vertical metal 2. Each net has one horizontal metal 3 track
@@ -100,10 +101,10 @@ class Drawing:
 
 # ---------------------------------------------------------------- schematic
 
-def read_ota(path):
-    """Count ota1's unit devices and read their sizes"""
+def read_ota(path, name):
+    """Count an OTA's unit devices and read their sizes"""
     text = path.read_text()
-    body = re.search(r"^\.subckt ota1 .*?^\.ends", text, re.S | re.M).group(0)
+    body = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M).group(0)
     sizes = {}
     for line in body.splitlines():
         match = re.match(r"^(x\w+)\s.*?\sw=([\d.]+)\s+l=([\d.]+)", line)
@@ -111,10 +112,10 @@ def read_ota(path):
             sizes[match.group(1)] = (float(match.group(2)), float(match.group(3)))
 
     def group(prefix):
-        names = [name for name in sizes if re.fullmatch(prefix + r"\d+", name)]
-        if not names:
-            sys.exit(f"int1.py: no {prefix}N devices in ota1")
-        return len(names), sizes[names[0]]
+        units = [unit for unit in sizes if re.fullmatch(prefix + r"\d*", unit)]
+        if not units:
+            sys.exit(f"{path.name}: no {prefix} devices in {name}")
+        return len(units), sizes[units[0]]
 
     return {
         "tail": group("xmt"), "sink": group("xm7p"), "pair": group("xm1p"),
@@ -123,6 +124,22 @@ def read_ota(path):
         "bias": (1, sizes["xmb"]), "m8": (1, sizes["xm8p"]), "m10": (1, sizes["xm10"]),
         "m11": (1, sizes["xm11"]),
     }
+
+
+def read_devices(path, cell):
+    """Each transistor of a cell by instance: (drain, gate, source, kind, threshold, w, l)"""
+    text = path.read_text()
+    body = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.S | re.M).group(0)
+    devices = {}
+    for name, drain, gate, source, body_net, model, width, length in re.findall(
+            r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+w=([\d.]+)\s+l=([\d.]+)",
+            body, re.M):
+        kind = "n" if model.startswith("nfet") else "p"
+        if body_net != ("vssa" if kind == "n" else "vdda"):
+            sys.exit(f"{cell}.py: {name}'s body is {body_net}; the layout ties it to its ring")
+        threshold = "lvt" if model.endswith("_lvt") else "std"
+        devices[name] = (drain, gate, source, kind, threshold, float(width), float(length))
+    return devices
 
 
 # ---------------------------------------------------------------- transistors
@@ -302,6 +319,20 @@ class Ring:
 
 # ---------------------------------------------------------------- capacitors
 
+class Array:
+    """Geometry of a unit MIM array"""
+
+    def __init__(self, unit, column_pitch, row_pitch, rows):
+        self.unit, self.column_pitch, self.row_pitch, self.rows = unit, column_pitch, row_pitch, rows
+        self.plate = unit / 2 + 0.5   # half width of a bottom plate
+
+    def strips(self, x):
+        """x ranges of the left and right metal 4 strips over a unit at x, and of their via3s"""
+        half = self.unit / 2
+        return ((x - half + 0.83, x - half + 3.33), (x + half - 3.33, x + half - 0.83),
+                (x - half + 0.93, x - half + 3.23), (x + half - 3.23, x + half - 0.93))
+
+
 class Column:
     """A column of unit MIMs in the array.
 
@@ -312,76 +343,77 @@ class Column:
     tops to two metal 4 strips, the first net's on the left. Every dummy has both plates on one net.
     """
 
-    def __init__(self, x, units, bottom, top=None, style="strip", neck=1):
-        self.x, self.units, self.bottom, self.top, self.style = x, units, bottom, top, style
+    def __init__(self, array, x, units, bottom, top=None, style="strip", neck=1):
+        self.array, self.x, self.units, self.bottom, self.top, self.style = array, x, units, bottom, top, style
         self.neck = neck
 
     def draw(self, drawing, y0, pins):
-        x = self.x
-        centre = lambda k: y0 + (k + 0.5) * ROW_PITCH
-        capm_top = lambda k: centre(k) + UNIT / 2
-        array_top = y0 + ROWS * ROW_PITCH + 1.0
-        active = [k for k in range(ROWS) if self.units[k] != "dummy"]
-        for k in range(ROWS):
-            drawing.box("capm", x - UNIT / 2, centre(k) - UNIT / 2, x + UNIT / 2, centre(k) + UNIT / 2)
+        x, array = self.x, self.array
+        unit, plate, rows = array.unit, array.plate, array.rows
+        left_strip, right_strip, left_vias, right_vias = array.strips(x)
+        tab_x = x + unit / 2 - 2.08
+        centre = lambda k: y0 + (k + 0.5) * array.row_pitch
+        capm_top = lambda k: centre(k) + unit / 2
+        array_top = y0 + rows * array.row_pitch + 1.0
+        active = [k for k in range(rows) if self.units[k] != "dummy"]
+        for k in range(rows):
+            drawing.box("capm", x - unit / 2, centre(k) - unit / 2, x + unit / 2, centre(k) + unit / 2)
         if self.style == "strip" and not active:
-            drawing.box("m3", x - PLATE, y0 - 4.0, x + PLATE, array_top, self.bottom)
-            for k in range(ROWS):
-                short(drawing, x, centre(k), -1 if k < ROWS / 2 else 1, self.bottom)
-            bottom_tab(drawing, x + 5.75, y0 - 3.0, self.bottom, pins)
+            drawing.box("m3", x - plate, y0 - 4.0, x + plate, array_top, self.bottom)
+            for k in range(rows):
+                short(drawing, x, centre(k), -1 if k < rows / 2 else 1, self.bottom, unit)
+            bottom_tab(drawing, tab_x, y0 - 3.0, self.bottom, pins)
         elif self.style == "strip":
             first, last = active[0], active[-1]
             # Keep plates 1.34 um from every capm not their own (Magic's capm.11)
             bottom = capm_top(first - 1) + 1.4 if first > 0 else y0 - 4.0
             top = capm_top(last) + 0.42
-            neck_x = x + 10.0 * self.neck
-            drawing.box("m3", x - PLATE, bottom, x + PLATE, top, self.bottom)
-            drawing.box("m3", x + 8.0 * self.neck, bottom, neck_x + 0.5 * self.neck, top, self.bottom)
+            neck_x = x + array.column_pitch / 2 * self.neck
+            drawing.box("m3", x - plate, bottom, x + plate, top, self.bottom)
+            drawing.box("m3", x + (plate - 0.33) * self.neck, bottom, neck_x + 0.5 * self.neck, top, self.bottom)
             drawing.box("m3", neck_x - 0.5, y0 - 4.0, neck_x + 0.5, top, self.bottom)
             bottom_tab(drawing, neck_x, y0 - 3.0, self.bottom, pins, width=1.0)
             if first > 0:
-                drawing.box("m3", x - PLATE, y0 - 4.0, x + PLATE, capm_top(first - 1) + 0.3, "vssa")
-                bottom_tab(drawing, x + 5.75, y0 - 3.0, "vssa", pins)
-            if last < ROWS - 1:
-                drawing.box("m3", x - PLATE, capm_top(last) + 1.42, x + PLATE, array_top, "vssa")
-            for k in range(ROWS):
+                drawing.box("m3", x - plate, y0 - 4.0, x + plate, capm_top(first - 1) + 0.3, "vssa")
+                bottom_tab(drawing, tab_x, y0 - 3.0, "vssa", pins)
+            if last < rows - 1:
+                drawing.box("m3", x - plate, capm_top(last) + 1.42, x + plate, array_top, "vssa")
+            for k in range(rows):
                 if k < first:
-                    short(drawing, x, centre(k), -1, "vssa")
+                    short(drawing, x, centre(k), -1, "vssa", unit)
                 elif k > last:
-                    short(drawing, x, centre(k), 1, "vssa")
+                    short(drawing, x, centre(k), 1, "vssa", unit)
                 else:
-                    top_vias(drawing, x - 6.9, x - 4.6, centre(k))
-            drawing.box("m4", x - 7.0, capm_top(last) - 0.2, x - 4.5, y0 - 8.0, self.top)
-            pins.append((self.top, x - 5.75, 2.5))
+                    top_vias(drawing, *left_vias, centre(k), unit)
+            drawing.box("m4", left_strip[0], capm_top(last) - 0.2, left_strip[1], y0 - 8.0, self.top)
+            pins.append((self.top, sum(left_strip) / 2, 2.5))
         else:
-            lines = {"left": x - 10.0, "right": x + 10.0}
+            lines = {"left": x - array.column_pitch / 2, "right": x + array.column_pitch / 2}
             for net, side in ((self.bottom[0], "left"), (self.bottom[1], "right")):
                 line_x = lines[side]
-                drawing.box("m3", line_x - 0.5, y0 - 4.0, line_x + 0.5, capm_top(ROWS - 2) + 0.42, net)
+                drawing.box("m3", line_x - 0.5, y0 - 4.0, line_x + 0.5, capm_top(rows - 2) + 0.42, net)
                 bottom_tab(drawing, line_x, y0 - 3.0, net, pins, width=1.0)
-            for k in range(ROWS):
-                unit = self.units[k]
-                if unit == "dummy" and k == ROWS - 1:
-                    short(drawing, x, centre(k), 1, "vssa")
+            for k in range(rows):
+                name = self.units[k]
+                if name == "dummy" and k == rows - 1:
+                    short(drawing, x, centre(k), 1, "vssa", unit)
                     continue
-                side = "left" if unit in ("dummy", self.top[0]) else "right"
+                side = "left" if name in ("dummy", self.top[0]) else "right"
                 net = self.bottom[0] if side == "left" else self.bottom[1]
                 line_x = lines[side]
-                below = 1.6 if unit == "dummy" else 0.3
-                drawing.box("m3", min(line_x, x - UNIT / 2 - 0.5), centre(k) - UNIT / 2 - below,
-                            max(line_x, x + UNIT / 2 + 0.5), centre(k) + UNIT / 2 + 0.3, net)
-                if unit == "dummy":
-                    short(drawing, x, centre(k), -1, net)
-                elif side == "left":
-                    top_vias(drawing, x - 6.9, x - 4.6, centre(k))
+                below = 1.6 if name == "dummy" else 0.3
+                drawing.box("m3", min(line_x, x - unit / 2 - 0.5), centre(k) - unit / 2 - below,
+                            max(line_x, x + unit / 2 + 0.5), centre(k) + unit / 2 + 0.3, net)
+                if name == "dummy":
+                    short(drawing, x, centre(k), -1, net, unit)
                 else:
-                    top_vias(drawing, x + 4.6, x + 6.9, centre(k))
-            for net, left, right in ((self.top[0], x - 7.0, x - 4.5), (self.top[1], x + 4.5, x + 7.0)):
-                drawing.box("m4", left, capm_top(ROWS - 2) - 0.2, right, y0 - 8.0, net)
+                    top_vias(drawing, *(left_vias if side == "left" else right_vias), centre(k), unit)
+            for net, (left, right) in ((self.top[0], left_strip), (self.top[1], right_strip)):
+                drawing.box("m4", left, capm_top(rows - 2) - 0.2, right, y0 - 8.0, net)
                 pins.append((net, (left + right) / 2, 2.5))
 
 
-def top_vias(drawing, left, right, y_centre, side=UNIT):
+def top_vias(drawing, left, right, y_centre, side):
     """Via3s from a capm to the metal 4 strip over it"""
     y = y_centre - side / 2 + 0.4
     while y + 0.2 <= y_centre + side / 2 - 0.4:
@@ -392,9 +424,9 @@ def top_vias(drawing, left, right, y_centre, side=UNIT):
         y += 0.5
 
 
-def short(drawing, x, y_centre, direction, net):
+def short(drawing, x, y_centre, direction, net, side):
     """Join a dummy's top plate to its bottom plate beyond the capm edge"""
-    outer = y_centre + direction * (UNIT / 2 + 0.92)
+    outer = y_centre + direction * (side / 2 + 0.92)
     drawing.box("m4", x - 1.0, y_centre - direction * 0.3, x + 1.0, outer + direction * 0.3, net)
     for via_x in (x - 0.6, x + 0.4):
         drawing.box("via3", via_x, y_centre - 0.1, via_x + 0.2, y_centre + 0.1)
@@ -440,6 +472,7 @@ def capacitors(ota, pins):
         ("strip", None, "vssa", 1), ("strip", "zn", "o1n", 1),
     ]
     miller = ota["miller"][0]
+    array = Array(UNIT, COLUMN_PITCH, ROW_PITCH, ROWS)
     x0 = -(len(table) * COLUMN_PITCH) / 2
     columns = []
     for k, (style, top, bottom, neck) in enumerate(table):
@@ -452,7 +485,7 @@ def capacitors(ota, pins):
             units = ["unit" if ROWS - 1 - miller <= k < ROWS - 1 else "dummy" for k in range(ROWS)]
         else:
             units = ["dummy", "unit", "unit", "unit", "unit", "dummy"]
-        columns.append(Column(x, units, bottom, top, style, neck))
+        columns.append(Column(array, x, units, bottom, top, style, neck))
     singles = [(7.0, "o1p", "c1"), (5.0, "wtp", "wbp"), (12.1, "eqp", "vssa")]
     placed = []
     x_right = x0 - 12.5
@@ -650,7 +683,7 @@ def via3_row(drawing, x, y, width):
     drawing.box("m3", x - width / 2 - 0.05, y - TRACK / 2, x + width / 2 + 0.05, y + TRACK / 2)
 
 
-def align_switches(n_row, p_row):
+def align_switches(n_row, p_row, shared):
     """Put each switch's p device over its n device, keeping the gaps between threshold flavours,
     with the shared switch on the array's axis"""
     x = n_row.devices[0].x
@@ -665,8 +698,8 @@ def align_switches(n_row, p_row):
         row.x0, row.x1 = row.devices[0].x, x
 
     # Shift both rows
-    shared = next(device for device in n_row.devices if (device.left, device.right) == ("c1", "ib"))
-    shift = snap(-(shared.x + shared.extent / 2))
+    middle = next(device for device in n_row.devices if (device.left, device.right) == shared)
+    shift = snap(-(middle.x + middle.extent / 2))
     for device in n_row.devices + p_row.devices:
         device.x += shift
     for row in (n_row, p_row):
@@ -675,15 +708,23 @@ def align_switches(n_row, p_row):
 
 
 def build(m8_width=None):
-    ota = read_ota(ROOT / "design" / "int1.spice")
+    ota = read_ota(ROOT / "design" / "int1.spice", "ota1")
     if m8_width is None:
         m8_width = ota["m8"][1][0]
-    drawing = Drawing("int1")
     rows = rows_of(ota, m8_width)
+    capacitor_pins = []
+    draw_capacitors = capacitors(ota, capacitor_pins)
+    return wire("int1", rows, ("c1", "ib"), capacitor_pins, draw_capacitors, PORTS, QUIET)
+
+
+def wire(name, rows, shared, capacitor_pins, draw_capacitors, ports, quiet):
+    """Ring the rows, stack them under the capacitors and route every net; the drawing.
+    rows: sink, pair, load, second stage, Rz, n switches, p switches; shared: the switch on the axis"""
+    drawing = Drawing(name)
     sink, pair, load, second, rz, n_switch, p_switch = rows
     for row in rows:
         row.centre(0.0)
-    align_switches(n_switch, p_switch)
+    align_switches(n_switch, p_switch, shared)
     rings = [
         Ring("p", "vssa", [sink, pair], pins_up=("left", "right")),
         Ring("n", "vdda", [load, second], pins_down=("left", "right")),
@@ -704,8 +745,6 @@ def build(m8_width=None):
             ("row", rz), ("end", rings[2]), ("end", guard), ("channel", 5), ("ring", rings[3]),
             ("row", n_switch), ("end", rings[3]), ("channel", 6), ("ring", rings[4]), ("row", p_switch),
             ("end", rings[4]), ("channel", 7)]
-    capacitor_pins = []
-    draw_capacitors = capacitors(ota, capacitor_pins)
 
     # Give each net that spans channels one riser
     pins = collect_pins(plan, capacitor_pins)
@@ -726,9 +765,9 @@ def build(m8_width=None):
             bottom = y + 0.8
             slot = 0
             for net in reversed(order[item]):
-                slot += net in QUIET
+                slot += net in quiet
                 track_y[(item, net)] = bottom + slot * TRACK_PITCH + TRACK / 2
-                slot += 1 + (net in QUIET)
+                slot += 1 + (net in quiet)
             y = bottom + max(slot, 1) * TRACK_PITCH + 0.8
             channel_box[item] = (bottom, y)
         elif kind == "ring":
@@ -800,14 +839,14 @@ def build(m8_width=None):
 
     draw_capacitors(drawing, capacitor_bottom)
 
-    # Label each port on its lowest track; ports that int1 leaves unused get a pad of their own
+    # Label each port on its lowest track; ports that the block leaves unused get a pad of their own
     labelled = set()
     for (channel, net), (low, high) in sorted(extent.items()):
-        if net in PORTS and net not in labelled:
+        if net in ports and net not in labelled:
             drawing.label("m3", low - 0.2, track_y[(channel, net)], net)
             labelled.add(net)
     pad_x = min(ring.x0 for ring in rings) - 4.0
-    for k, net in enumerate(net for net in PORTS if net not in labelled):
+    for k, net in enumerate(net for net in ports if net not in labelled):
         pad_y = channel_box[0][0] + 2.0 * k
         drawing.box("m3", pad_x, pad_y, pad_x + 1.0, pad_y + 1.0, net)
         drawing.box("via3", pad_x + 0.4, pad_y + 0.4, pad_x + 0.6, pad_y + 0.6)
@@ -816,24 +855,28 @@ def build(m8_width=None):
     return drawing
 
 
+def write(drawing, out, script):
+    """Check the routing spacing and write the GDS"""
+    found = drawing.conflicts()
+    for layer, first, second in found[:20]:
+        print(f"{script}: {layer} {first[5]} at ({first[1]:.2f}, {first[2]:.2f}) too close to "
+              f"{second[5]} at ({second[1]:.2f}, {second[2]:.2f})")
+    if found:
+        sys.exit(f"{script}: {len(found)} routing conflicts")
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    drawing.library.write_gds(out)
+    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
+    print(f"{script}: wrote {out}, {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--m8-width", type=float, help="width of each M8 in um (default: the schematic's)")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "int1.gds"))
     args = parser.parse_args()
     print("int1.py: reading ota1 from design/int1.spice", flush=True)
-    drawing = build(args.m8_width)
-    found = drawing.conflicts()
-    for layer, first, second in found[:20]:
-        print(f"int1.py: {layer} {first[5]} at ({first[1]:.2f}, {first[2]:.2f}) too close to "
-              f"{second[5]} at ({second[1]:.2f}, {second[2]:.2f})")
-    if found:
-        sys.exit(f"int1.py: {len(found)} routing conflicts")
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.library.write_gds(out)
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    print(f"int1.py: wrote {out}, {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
+    write(build(args.m8_width), args.out, "int1.py")
 
 
 if __name__ == "__main__":

@@ -23,7 +23,7 @@ def test_twenty_percent_overshoot_reads_twenty():
 
 def test_downward_step_reads_the_same():
     sample_time, values = sampled_step(0.2, sign=-1.0)
-    overshoot, step = overshoot_pct(sample_time, values, 150e-6)
+    overshoot, step = overshoot_pct(sample_time, values, 150e-6, expected=-0.05)
     assert overshoot == pytest.approx(20.0, rel=1e-6)
     assert step == pytest.approx(-0.05)
 
@@ -43,6 +43,27 @@ def test_no_response_fails():
     sample_time = np.arange(60) * PERIOD + 100e-6
     with pytest.raises(WaveError, match="did not follow"):
         overshoot_pct(sample_time, np.full(60, 0.9), 150e-6)
+
+
+def test_partial_response_fails():
+    for share in (0.8, 1.2):
+        sample_time, values = sampled_step(0.0)
+        values = 0.9 + (values - 0.9) * share
+        with pytest.raises(WaveError, match="did not follow"):
+            overshoot_pct(sample_time, values, 150e-6)
+
+
+def test_response_within_the_tolerance_is_read():
+    for share in (0.88, 1.12):
+        sample_time, values = sampled_step(0.0)
+        values = 0.9 + (values - 0.9) * share
+        assert overshoot_pct(sample_time, values, 150e-6)[1] == pytest.approx(0.05 * share)
+
+
+def test_wrong_direction_fails():
+    sample_time, values = sampled_step(0.0, sign=-1.0)
+    with pytest.raises(WaveError, match="did not follow"):
+        overshoot_pct(sample_time, values, 150e-6)
 
 
 def test_too_few_samples_fail():

@@ -4,14 +4,23 @@ import sys
 
 import numpy as np
 
+from overlap import report as overlap_report
 from waves import WaveError, crossings, figure, read, run_folder
 
 STEP_TIME = 120e-6
-SETTLED_SAMPLES = 5
+STEP = 0.05               # V, the bench's step of vcm
+# The input and the references keep their 0.9 V common mode while vcm steps, so every cycle moves a
+# common-mode charge that the SC CMFB holds a steady error against: the outputs follow by 90 to 96%.
+FOLLOW = 0.15             # the output common mode must move within this share of STEP
+SETTLED_SAMPLES = 8            # cycles averaged on each side: the bit pattern moves the sampled CM by a few mV
 
 
-def overshoot_pct(sample_time, common_mode, step_time, settled=SETTLED_SAMPLES):
-    """Peak beyond the final value, in percent of the step; samples are taken once a cycle."""
+def overshoot_pct(sample_time, common_mode, step_time, expected=STEP, settled=SETTLED_SAMPLES):
+    """Peak beyond the final value, in percent of the step; samples are taken once a cycle.
+
+    The common mode must have followed the expected step to within FOLLOW first, so that a loop
+    that barely responds is not read as one without overshoot.
+    """
     before = common_mode[sample_time < step_time]
     after = common_mode[sample_time > step_time]
     if before.size < settled or after.size < 2 * settled:
@@ -19,8 +28,9 @@ def overshoot_pct(sample_time, common_mode, step_time, settled=SETTLED_SAMPLES):
     initial = before[-settled:].mean()
     final = after[-settled:].mean()
     step = final - initial
-    if abs(step) < 1e-3:
-        raise WaveError(f"the common mode did not follow the step ({step * 1e3:.2f} mV)")
+    if abs(step - expected) > FOLLOW * abs(expected):
+        raise WaveError(f"the common mode did not follow the step: {step * 1e3:.2f} mV against "
+                        f"{expected * 1e3:.0f} mV")
     beyond = np.max((after - final) * np.sign(step))
     return max(0.0, beyond) / abs(step) * 100, step
 
@@ -37,6 +47,9 @@ def main():
         overshoot, step = overshoot_pct(ends, common_mode, STEP_TIME)
         figure(f"step{block}_mv", step * 1e3)
         figure(f"overshoot{block}_pct", overshoot)
+
+    # Check the DAC switches of the run
+    overlap_report(folder)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import sys
 
 from bitstream import bits_after_valid
 from decisions import report
+from overlap import report as overlap_report
 from waves import WaveError, figure, read, run_folder
 
 WINDOW_CYCLES = 200
@@ -23,8 +24,9 @@ def main():
     print(f"valid rose at {start * 1e6:.3f} us; counting {WINDOW_CYCLES} cycles", flush=True)
     figure("ones", ones_density(bits))
 
-    # Check every comparator decision of the run
+    # Check every comparator decision and the DAC switches of the run
     report(folder)
+    overlap_report(folder)
 
 
 if __name__ == "__main__":

@@ -66,7 +66,7 @@ def main():
     fig, axes = plt.subplots(1, panels, figsize=(6.4 * panels / 1.4 if panels == 2 else 6.4, 3.6), dpi=100,
                              sharey=True, squeeze=False)
     figure_db = draw(axes[0][0], levels, TONE_HZ,
-                     f"Transistors at tt, int1 extracted\n{len(levels)} cycles, devices silent, SQDR")
+                     f"Transistors at tt, signal path extracted\n{len(levels)} cycles, devices silent, SQDR")
     axes[0][0].set_ylabel("dBFS (Blackman-Harris)")
     print(f"transistors: SQDR {figure_db:.1f} dB", flush=True)
     if panels == 2:

@@ -8,6 +8,7 @@ from waves import WaveError, crossings, figure, read, run_folder
 
 TOLERANCE = 1e-3
 END_MARGIN = 5e-9
+MIN_HOLD = 5e-6           # s, the step deck holds its phase 2 for 9.9 us
 
 
 def settling_time(time, signal, start, end, tolerance=TOLERANCE):
@@ -56,14 +57,28 @@ def phase_two_window(time, ph2, rst):
     return rises[0], falls[0]
 
 
+def held_settling(waves):
+    """Settling of o1p - o1n in the first phase 2 after release, which the bench holds to settle.
+
+    The final value comes from the end of the held phase; a phase of ordinary length would judge a
+    slow tail against a value that it has not reached yet.
+    """
+    start, end = phase_two_window(waves["time"], waves["ph2"], waves["rst"])
+    if end - start < MIN_HOLD:
+        raise WaveError(f"phase 2 lasts {(end - start) * 1e6:.2f} us, shorter than the "
+                        f"{MIN_HOLD * 1e6:.0f} us hold that settles the output")
+    settle, step = settling_time(waves["time"], waves["o1p"] - waves["o1n"], start, end)
+    return start, end, settle, step
+
+
 def main():
     folder = run_folder()
     waves = read(folder / "step.txt", ["o1p", "o1n", "ph2", "rst"])
-    start, end = phase_two_window(waves["time"], waves["ph2"], waves["rst"])
+    start, end, settle, step = held_settling(waves)
     print(f"phase 2 from {start * 1e6:.4f} us to {end * 1e6:.4f} us", flush=True)
-    settle, step = settling_time(waves["time"], waves["o1p"] - waves["o1n"], start, end)
     figure("step_v", step)
     figure("t_settle_us", settle * 1e6)
+
 
 if __name__ == "__main__":
     try:

@@ -4,6 +4,7 @@ import sys
 
 from bitstream import bits_after_valid
 from decisions import report
+from overlap import report as overlap_report
 from spectrum import sqdr_db
 from waves import WaveError, figure, read, run_folder
 
@@ -24,8 +25,9 @@ def main():
     figure("ones", bits.mean())
     figure("sqdr_db", sqdr_db(levels, CLOCK_HZ, TONE_HZ, BAND_HZ))
 
-    # Check every comparator decision of the run
+    # Check every comparator decision and the DAC switches of the run
     report(folder)
+    overlap_report(folder)
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from overlap import report as overlap_report
 from waves import WaveError, crossings, figure, read, run_folder
 
 CLOCK_PERIOD = 1 / 256e3
@@ -115,6 +116,9 @@ def main():
     waves = read(folder / "wakeup.txt", ["en", "valid", "clk", "rst", "ph1", "o1p", "o1n", "o2p", "o2n", "bias"])
     _, _, worst = wake_up(waves, lambda text: print(text, flush=True))
     figure("t_wake_us", worst * 1e6 if worst != FAILED else FAILED)
+
+    # Check the DAC switches of the run
+    overlap_report(folder)
 
 if __name__ == "__main__":
     try:

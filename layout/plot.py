@@ -1,6 +1,6 @@
-"""int1 layout plot: a PNG of the drawn layers from build/gds/int1.gds
+"""Layout plot: a PNG of the drawn layers of one block's GDS
 
-    python3 layout/plot_int1.py [build/gds/int1.gds] [doc/int1_layout.png] [--window x0 y0 x1 y1]
+    python3 layout/plot.py build/gds/BLOCK.gds doc/BLOCK_layout.png [--window x0 y0 x1 y1]
 """
 
 import argparse
@@ -29,11 +29,11 @@ STYLE = [
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("gds", nargs="?", default="build/gds/int1.gds")
-    parser.add_argument("png", nargs="?", default="doc/int1_layout.png")
+    parser.add_argument("gds")
+    parser.add_argument("png")
     parser.add_argument("--window", type=float, nargs=4, help="x0 y0 x1 y1 in um")
     args = parser.parse_args()
-    print(f"plot_int1.py: reading {args.gds}", flush=True)
+    print(f"plot.py: reading {args.gds}", flush=True)
     library = gdstk.read_gds(args.gds)
     cell = library.top_level()[0]
     polygons = cell.get_polygons()
@@ -52,12 +52,12 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"int1, {cell.bounding_box()[1][0] - cell.bounding_box()[0][0]:.0f} x "
+    axes.set_title(f"{cell.name}, {cell.bounding_box()[1][0] - cell.bounding_box()[0][0]:.0f} x "
                    f"{cell.bounding_box()[1][1] - cell.bounding_box()[0][1]:.0f} um")
     axes.legend(loc="upper left", fontsize=6, ncol=5, framealpha=0.8)
     figure.tight_layout()
     figure.savefig(args.png, dpi=150)
-    print(f"plot_int1.py: wrote {args.png}", flush=True)
+    print(f"plot.py: wrote {args.png}", flush=True)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 Iglarn is a second-order switched-capacitor delta-sigma modulator hard macro on SKY130 (sky130A, 1.8 V devices) for a power-management chip. It samples a ±0.8 V differential input at 256 kHz and gives a bitstream for a 1 kHz band (OSR 128), aiming at 70 dB SNDR on about 15 µW, with power-down and a defined wake-up. Its two-stage Miller OTAs carry a replica-biased triode PMOS nulling resistor that tracks the second stage's transconductance, so that the Miller zero stays on the output pole over process, supply, temperature and both clock phases.
 
-Every block is transistors of the kit. The first integrator, int1, is drawn by a gdstk script and every bench simulates its extraction; the other blocks are schematics. A Python model of the loop (model/) carries SNDR over 2^16 samples to every corner, on parameters that its bench measures from the OTAs and the netlist at that corner, and is checked against the transistors' ones density. The wake-up sequencer has a self-checking Icarus bench, a reset test, and a flow through the stock OpenROAD flow for sky130hd. `signoff/pending` lists what is still open, with its reason: only the sine run's run time.
+Every block is transistors of the kit. The signal path is drawn: both integrators, the comparator and the DAC switches each have a gdstk script, and every bench simulates their extractions; the bias reference, the clock generator and the sequencer's buffers are still schematics. A Python model of the loop (model/) carries SNDR over 2^16 samples to every corner, on parameters that its bench measures from the OTAs and the netlist at that corner, and is checked against the transistors' ones density. The wake-up sequencer has a self-checking Icarus bench, a reset test, and a flow through the stock OpenROAD flow for sky130hd. `signoff/pending` lists what is still open, with its reason: the sine run's run time, the blocks not drawn yet and the core, and the power aim of 15 µW.
 
 ## Design
 
@@ -17,10 +17,10 @@ Every block is transistors of the kit. The first integrator, int1, is drawn by a
 |---|---|---|
 | ibias | design/ibias.spice | Beta-multiplier reference, level-sensitive start-up, power-down clamps |
 | int1 | design/int1.spice, layout/int1.py | ota1 with its Rz replica, Cs1 and Ci1 as 0.5 pF unit MIMs, switches, SC CMFB, ph1 load equaliser; drawn |
-| int2 | design/int2.spice | ota2 with its Rz replica, Cs2a, Cs2b, Ci2, switches, SC CMFB, ph1 load equaliser |
-| comp | design/comp.spice | StrongARM comparator with an SR latch |
-| refsw | design/refsw.spice | 1-bit DAC switches for both integrators |
-| clkgen | design/clkgen.spice | Non-overlapping two-phase clock with delayed phases, the comparator pulse, en gating |
+| int2 | design/int2.spice, layout/int2.py | ota2 with its Rz replica, Cs2a, Cs2b and Ci2 as 0.25 pF unit MIMs, switches, SC CMFB, ph1 load equaliser; drawn |
+| comp | design/comp.spice, layout/comp.py | StrongARM comparator with an SR latch; drawn |
+| refsw | design/refsw.spice, layout/refsw.py | 1-bit DAC switches for both integrators, break-before-make; drawn |
+| clkgen | design/clkgen.spice | Non-overlapping two-phase clock with delayed phases, the comparator pulse after ph2d, en gating |
 | seq | rtl/seq.sv, design/seq.spice | Wake-up sequencer, co-simulated on Icarus through ngspice's d_cosim |
 | seqbuf | design/seqbuf.spice | Inverter pairs on vddd from the sequencer to the analog blocks |
 | iglarn | design/iglarn.spice | The macro's top |
@@ -56,15 +56,15 @@ int1 as `make layout` draws it, 279 × 299 µm, plotted by `make layout-plot`.
 
 ## Using it
 
-You need the machine's EDA tools: ngspice 45 with its XSPICE d_cosim and Icarus bridge (`ivlng.so`), Icarus Verilog, Magic, Netgen and KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (gdstk among them), and **signoff**, the project's sign-off command. signoff runs every bench at every corner, checks the drawn int1 (DRC, LVS, extraction), and holds each figure to the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need the machine's EDA tools: ngspice 45 with its XSPICE d_cosim and Icarus bridge (`ivlng.so`), Icarus Verilog, Magic, Netgen and KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`, Python 3 with the packages of `requirements.txt` (gdstk among them), and **signoff**, the project's sign-off command. signoff runs every bench at every corner, checks each drawn block (DRC, LVS, extraction), and holds each figure to the specification's limits; its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine, `bash .ci/run` installs what the project uses and runs `make test`; `make test` alone runs the tests once the packages are there.
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer and int1's layout, runs the sine bench (about 40 minutes on one core of this machine) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
-| `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, int1.toml) |
-| `make layout` | Draws int1 into build/gds/int1.gds; `make layout-plot` also plots it to doc/int1_layout.png |
+| `make` | Builds the sequencer and the drawn blocks' layouts, runs the sine bench (about 90 minutes on one core of this machine) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
+| `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, int1.toml, int2.toml, comp.toml, refsw.toml), side by side |
+| `make layout` | Draws int1, int2, comp and refsw into build/gds/; `make layout-int2` draws one; `make layout-plot` also plots each to doc/BLOCK_layout.png |
 | `make crossings` | Runs each block's shortest bench once at the crossing corners, outside CI, and writes doc/crossings.md |
 | `make logic` | Runs the sequencer's self-checking Icarus bench and its reset test |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow for sky130hd into build/flow |
@@ -82,13 +82,13 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 | Folder | Contents |
 |---|---|
 | design/ | One subcircuit a file, and iglarn.spice, the top |
-| layout/ | int1.py, the gdstk script of the drawn int1, and its plot script |
+| layout/ | One gdstk script a drawn block (int2.py, comp.py and refsw.py use int1.py's drawing classes), and the plot script |
 | rtl/ | seq.sv, the wake-up sequencer, its Icarus benches and their runner |
 | flow/ | The sequencer's flow configuration, constraints and script for the stock OpenROAD flow |
 | model/ | The Python model of the loop |
 | sizing/ | gm/ID tables from the kit's devices, and the scripts that size each block from them |
 | benches/ | ngspice decks, one a bench; post/ holds the measurement scripts |
-| signoff/ | iglarn.toml and int1.toml, the copied limits and the pending list |
+| signoff/ | iglarn.toml, one configuration a drawn block, the copied limits and the pending list |
 | crossings/ | The crossing configuration, kept out of CI, and its report script |
 | tests/ | Tests of the measurement code; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | Datasheet, design review, design notes, crossings and plots |

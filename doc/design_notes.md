@@ -32,6 +32,8 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **The offset read in reset was too small.** With rst high the CMFB preset ties o1p and o1n to vcm through switches of a few kΩ, which cut ota1's loop gain in reset to 0.8 to 2.6, so the summing nodes held only 0.45 to 0.72 of the offset (sigma 2.0 mV over 20 samples at tt). The offset bench now measures that share from two AC current injections at int1's terminals and divides it out (sigma 3.6 mV). The same 20 seeds with ota1 in a 10 MΩ unity loop and rst low, in a deck that was not kept, agreed within 2.7%.
 
+**The common mode follows vcm by 90 to 96%, not fully.** cmstep now requires the outputs' common mode to follow the 50 mV step of vcm before it reads the overshoot. At 10% int2 passed by 0.03 mV at ss_hot (45.03 mV): the input and the references keep their 0.9 V common mode while vcm steps, so each cycle moves a common-mode charge onto Ci1 and Ci2 that the SC CMFB holds a steady error against, and int2 also takes int1's error through Cs2a. The bit pattern moves the sampled common mode by a few mV too, so the bench averages 8 cycles on each side of the step instead of 5. The bench's tolerance is 15%: int1 followed by 46.4 to 47.9 mV and int2 by 45.0 to 46.5 mV over the corners (schematic but int1 and int2 drawn).
+
 **Tian's formula.** The double-injection formula T = (Tv·Ti - 1)/(Tv + Ti + 2), with the sign of Ti as used in `benches/post/loopgain.py`, was checked against a transconductor loop whose loaded loop gain was solved by hand, in ngspice and in `tests/test_loopgain.py`.
 
 ## Run time
@@ -44,6 +46,10 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **Forced steps at the decision did not save xtrtol 7.** A 100-cycle density run at tt took 117 s at the trtol of 1 that XSPICE sets, with no wrong decision, and 55 s with `set xtrtol=7`, with 3 wrong decisions (up to 110 mV) and 6 latch flips. An unconnected PWL source with a corner every 50 ps from 1.5 to 4 ns after each rising clock edge, which forces short steps through the StrongARM's regeneration, left 1 wrong decision (144 mV, the latch flipping after a right decision) at 90 s; corners every 100 ps from 1.5 to 10 ns gave 6 wrong decisions (up to 336 mV) at 116 s. The SR latch and the comparator's reset are solved wrongly at other edges too, so forced steps at one instant don't help, and no bench uses them.
 
+**A comparator clocked until ph1 flipped again.** To decide after ph2d has fallen, phc first ran from the fall of ph2d to the rise of ph1 (11 to 29 ns). In 61 cycles of the density deck at tt the StrongARM decided right within 1 ns and the bit then flipped 16 to 21 ns later, in the quiet time before ph1 where the simulator takes long steps: 8 wrong decisions up to 174 mV and 2 latch flips. It is the failure of the third attempt above, met again. phc is now a pulse of about 4 ns from the fall of ph2d, ended by a slow inverter of ph2d (0.42/2 PFET): no wrong decision in the same 61 cycles, and no time with both DAC switch sets conducting, against 10.3 ns in 61 cycles before.
+
+**This machine runs a cycle 1.7 times slower.** The density deck as it stood before these changes (61 cycles at tt, int1 extracted) took 131 s on one core here against 78 s in the review of the finished specification, so every CPU figure from earlier runs grows by that factor. The changes of the DAC and the comparator's clock add 10% (144 s): the comparator's pulse now ends on an edge of its own.
+
 **d_cosim reports a time behind its own.** Some runs print `XSPICE time is behind vtime` once or twice: Icarus had run to a time point that ngspice then rejected, and it cannot step back. The gaps seen were 30 to 72 ps, under the sequencer's 1 ns time unit, and the 88.5 dB run printed it too.
 
 ## Benches
@@ -55,6 +61,8 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 **Bias reference.** An ammeter current rang by ±30 nA under trapezoidal integration, so the startup bench uses gear. The start-up pull-up, 8 series devices at first, was stronger than the tables predicted for 0.42 µm devices, and the kick node stayed up; 13 devices put the threshold at 0.3 to 0.45 of the final current. A single L 8 output device moved 11% between 0.15 V and 1.2 V, so every NMOS output is a self-cascode unit (2.1 to 2.3%). A band centred on a dead reference run would pass a dead ramp, so the reference run must exceed 50 nA.
 
 **Comparator.** With the NAND latch wired straight to the StrongARM outputs, the bit-dependent NAND load made the comparator hold one decision at ±1 mV. Two equal inverters per side now isolate the latch. With trapezoidal integration and 0.5 to 2 ns steps, 1 mV decisions came out at random in the block bench, so that bench uses gear with reltol 1e-5; an ideal clock source into gate capacitance then stopped gear at a clock edge, fixed by the bench's 100 Ω source impedance.
+
+**Sequencer buffers leaked on vddd.** In power-down at ff_hot and 85 C vddd drew 134 nA: each 1/0.15 µm PFET of seqbuf that sits off leaked 48 nA, against 0.004 nA at L 0.25 µm. The PFETs are now 3/0.35 µm: 0.05 nA, and outb rises into 100 fF in 1.4 ns at ss_cold against 1.7 ns before.
 
 **Clock generator and sequencer.** Icarus reported time reversal when ngspice stepped back 35 to 85 ps after a d_cosim event at 1 ps precision; the module now uses `timescale 1ns / 1ns`. The en-low current of the clock generator was 569 nA at ff_hot from 0.15 µm PFETs on outputs that sit low in power-down; every PFET is now 0.5 µm long (0.36 nA). The delays came out 1.5 times the table estimate, because the 0.42 µm NFETs carry less than the table device and the slow nodes carry about 12 fF more; `sizing/clkgen.py` now applies both.
 
@@ -69,6 +77,16 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 **The sink row's centroids differed.** The right half of the M7 row was built by swapping p and n nets of the left half, a shifted copy rather than a mirror, so the p and n sink centroids sat 3.2 µm apart. The right half now repeats the left half's nets in reverse order.
 
 **settling_drawn read as not met in int1's configuration.** signoff/int1.toml listed ibias, clkgen, int2, comp and refsw as cells with no layout, so the row counted as met on the schematic only and failed. The configuration now lists int1 alone, and the step bench includes the other blocks' schematic files itself; in the macro's configuration signoff replaces those includes with its own copies of the cells.
+
+**int2's xp and xn stubs overlapped.** In the first draw of int2 the gate pins of the load row and the M6 row sat 0.18 µm apart, and their metal 2 stubs met in the channel between the rows. One dummy M6 unit at the left end of the row moves its gates midway between the loads' gates. The extraction of int2 gives ota2 72.5° (ff_hot) to 74.9° in ph1, against 83.5° to 84.8° on the schematic without wire loads.
+
+**The comparator's first layouts decided every -1 mV input as positive.** Both passed DRC and LVS. In the first, mirrored nets had different neighbours: clk coupled 0.82 fF to oa and 1.31 fF to ob, and the clock edge kicked ob 22 mV above oa. In the second, xa and xb ran over four channels (13.9 and 14.6 fF), which also slowed the decision. The StrongARM's NMOS devices now form one row facing its PMOS row across one channel, the input pair is a mirrored pair with dummies (a quad would take xa across the axis), and nets that cross the axis sit between vssa shield tracks: xa and xb carry 4.96 fF each, oa and ob 14.63 and 14.62 fF.
+
+**The comparator's 1 mV bench decided at random at reltol 1e-3.** A node near 0.9 V converges to about 1 mV at that tolerance, the size of the input, and two schematic runs at ss_cold that differed only in their saved vectors each decided one bit wrongly. The comparator's bench runs at trtol 1, as the macro's records do, and reltol 1e-4.
+
+**A 4 ns comparator pulse left 0.7 ns of margin at ss_cold.** At 1 mV the StrongARM regenerates 3.3 ns after phc rises at ss_cold, and the pulse from a 0.42/2 PFET lasted 4.1 ns there; at 0.2 mV the decision came after the reset and the bit never changed. The delay device is now 0.42/4: the pulse lasts 5.6 ns (ff_hot) to 10.0 ns (ss_hot), still well inside the 15.9 to 34 ns from the fall of ph2d to the rise of ph1, and 61 cycles of the density deck at tt and at ss_hot decided every bit right.
+
+**refsw's plate lines met at the axis, and on coupled to cross.** The d2p and d2n lines first shared one track and ended 0.1 µm apart; the halves now sit 1.2 µm apart. on and cross, which switch against each other, coupled 8.35 fF through risers side by side up the cell; the vssa and ph2db risers now sit on the axis with on and cross mirrored outside them, and other nets run between them in the channels: 2.4 fF.
 
 ## Model
 
