@@ -5,8 +5,10 @@ Iglarn OTA gain, unity-gain frequency and slew for the model
 * Supplies and bias
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-ven en 0 {vdd}
-venb enb 0 0
+ven en_source 0 {vdd}
+ren en_source en 1k
+venb enb_source 0 0
+renb enb_source enb 1k
 vcm vcm 0 0.9
 * Bias the open loops from a reference of their own, so every OTA's diode takes its full current
 xbias vdda vssa en ib1 ib2 ibr1 ibr2 ibias

@@ -29,21 +29,35 @@ rinp inp_source inp 1k
 vinn inn_source 0 0.9
 rinn inn_source inn 1k
 
-* Hold reset and phase 1
-ven en 0 {vdd}
-vrst rst 0 {vdd}
-vrstb rstb 0 0
-vph1 ph1 0 {vdd}
-vph1b ph1b 0 0
-vph1d ph1d 0 {vdd}
-vph1db ph1db 0 0
-vph2 ph2 0 0
-vph2b ph2b 0 {vdd}
-vph2d ph2d 0 0
-vph2db ph2db 0 {vdd}
-vbit bit 0 {vdd}
-vbitb bitb 0 0
-vphc phc 0 0
+* Hold reset and phase 1 through the drivers' resistance
+ven en_source 0 {vdd}
+ren en_source en 1k
+vrst rst_source 0 {vdd}
+rrst rst_source rst 1k
+vrstb rstb_source 0 0
+rrstb rstb_source rstb 1k
+vph1 ph1_source 0 {vdd}
+rph1 ph1_source ph1 1k
+vph1b ph1b_source 0 0
+rph1b ph1b_source ph1b 1k
+vph1d ph1d_source 0 {vdd}
+rph1d ph1d_source ph1d 1k
+vph1db ph1db_source 0 0
+rph1db ph1db_source ph1db 1k
+vph2 ph2_source 0 0
+rph2 ph2_source ph2 1k
+vph2b ph2b_source 0 {vdd}
+rph2b ph2b_source ph2b 1k
+vph2d ph2d_source 0 0
+rph2d ph2d_source ph2d 1k
+vph2db ph2db_source 0 {vdd}
+rph2db ph2db_source ph2db 1k
+vbit bit_source 0 {vdd}
+rbit bit_source bit 1k
+vbitb bitb_source 0 0
+rbitb bitb_source bitb 1k
+vphc phc_source 0 0
+rphc phc_source phc 1k
 
 * Place blocks with their real loads
 xbias vdda vssa en ib1 ib2 ibr1 ibr2 ibias

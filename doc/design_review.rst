@@ -207,7 +207,7 @@ Review of the finished specification
    * - 26
      - clk and en came straight from voltage sources, and the block benches drove switch gates from ideal sources.
      - minor
-     - Every bench drives clk and en through 1 kΩ; step.sp and loopgain.sp drive bit, rst and the held phases through 1 kΩ, and the model's clock deck likewise.
+     - Every bench drives clk and en through 1 kΩ, the OTA decks (noise, model) their held en and enb too, and step.sp, loopgain.sp and offset.sp drive bit, rst and the held phases through 1 kΩ.
      - every bench deck
    * - 27
      - Power-down reported the analog rail alone; vddd drew 134 nA from seqbuf's 0.15 µm PFETs, and 79 nA was pushed into vcm after a cold start.
