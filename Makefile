@@ -42,12 +42,17 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 
 # The configurations run side by side, each line tagged with its name, because the sine record
 # alone takes most of the run; each verdict is printed again at the end.
+# signoff starts a configuration's runs in the order of the included limits' rows, which puts the
+# sine record behind 34 shorter runs, 9 of them density records. With a slot for every run it starts
+# at once, and the shorter runs share the cores around it.
+SLOTS := 40
+
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build/logs
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "make: signoff run $$config"; \
-	  ( set -o pipefail; signoff run $$config 2>&1 | tee build/logs/$$name.log | sed -u "s/^/[$$name] /"; \
+	  ( set -o pipefail; signoff run -j $(SLOTS) $$config 2>&1 | tee build/logs/$$name.log | sed -u "s/^/[$$name] /"; \
 	    echo $$? > build/logs/$$name.status ) & \
 	done; wait
 	status=0; for config in $(CONFIGS); do \
