@@ -44,17 +44,27 @@ CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 # alone takes most of the run; each verdict is printed again at the end.
 # signoff starts a configuration's runs in the order of the included limits' rows, which puts the
 # sine record behind 34 shorter runs, 9 of them density records. With a slot for every run it starts
-# at once, and the shorter runs share the cores around it.
+# at once; the other runs then share the cores at nice 10 while the record keeps nice 0, so that it
+# keeps a core to itself. Raising its priority back needs root, as CI has; elsewhere renice fails,
+# says so, and the run only takes longer.
 SLOTS := 40
+RECORD := spec/sine/
 
 test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build/logs
+	( while sleep 5; do \
+	    for pid in $$(pgrep -f "$(CURDIR)/build/signoff/iglarn/$(RECORD)"); do \
+	      [ "$$(ps -o ni= -p $$pid | tr -d ' ')" = 0 ] || renice -n 0 -p $$pid; \
+	    done; \
+	  done ) & watcher=$$!; \
+	runs=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); echo "make: signoff run $$config"; \
-	  ( set -o pipefail; signoff run -j $(SLOTS) $$config 2>&1 | tee build/logs/$$name.log | sed -u "s/^/[$$name] /"; \
-	    echo $$? > build/logs/$$name.status ) & \
-	done; wait
+	  ( set -o pipefail; nice -n 10 signoff run -j $(SLOTS) $$config 2>&1 | tee build/logs/$$name.log | sed -u "s/^/[$$name] /"; \
+	    echo $$? > build/logs/$$name.status ) & runs="$$runs $$!"; \
+	done; \
+	wait $$runs; kill $$watcher
 	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "make: $$config: $$(tail -n 1 build/logs/$$name.log) (exit $$(cat build/logs/$$name.status))"; \

@@ -149,9 +149,30 @@ rtl/seq.sv runs inside every whole-macro bench through ngspice's d_cosim on Icar
 
 ## Layout
 
+Each block of the signal path is drawn by its own gdstk script (`make layout`, then `make layout-plot` for the pictures) and passes Magic's and the kit's KLayout DRC with no error, netgen's LVS against its schematic, and a capacitance-only extraction, each in its own configuration. The areas are signoff's.
+
+| Block | Script | Size | Area | Extracted wiring |
+|---|---|---|---|---|
+| int1 | layout/int1.py | 279 × 299 µm | 83,539 µm² | {{int1_wiring}} |
+| int2 | layout/int2.py | 261 × 240 µm | {{int2_area}} | {{int2_wiring}} |
+| comp | layout/comp.py | 21 × 50 µm | {{comp_area}} | {{comp_wiring}} |
+| refsw | layout/refsw.py | 25 × 51 µm | {{refsw_area}} | {{refsw_wiring}} |
+
 ![Layout of int1](int1_layout.png)
 
-int1 as `make layout` draws it and `make layout-plot` plots it: 279 × 299 µm, 83,539 µm² as signoff reports it. Cs1 and Ci1 of both sides share one array of 0.5 pF unit MIMs with dummies, Cc sits at the array's ends, and the OTA below it sits in a vssa guard ring, with the input pair as ABBA quads, the sink row common-centroid, M6 and M11 in one row, and M8 and M10 in an n-well of their own tied to ra. The switches are mirrored p against n in a double row under the array rather than beside each plate they serve. Magic's and the kit's KLayout DRC are clean, netgen matches the schematic, and extraction is capacitance only.
+int1: Cs1 and Ci1 of both sides share one array of 0.5 pF unit MIMs with dummies, Cc sits at the array's ends, and the OTA below it sits in a vssa guard ring, with the input pair as ABBA quads, the sink row common-centroid, M6 and M11 in one row, and M8 and M10 in an n-well of their own tied to ra. The switches are mirrored p against n in a double row under the array rather than beside each plate they serve.
+
+![Layout of int2](int2_layout.png)
+
+int2 is drawn by the same classes from its own netlist. Cs2a, Cs2b and Ci2 are 0.25 pF units in one array of 8 columns by 4 rows: Ci2 in the outer columns and Cs2a in the two middle ones, p and n crossed, so both are common-centroid; the single Cs2b unit of each side sits in the bottom row of the middle columns, mirrored about the axis. Cc, the load equaliser and the CMFB capacitors are single MIMs beside the array.
+
+![Layout of comp](comp_layout.png)
+
+comp: every row is its own mirror image with the a and b nets exchanged. The StrongARM's NMOS row (input pair with a dummy at each end, latch, tail) faces its PMOS row across one channel, so xa, xb and the tail stay local, and the nets that cross the axis (oa and ob, q and qb) run between vssa shield tracks, so each side sees the same neighbours.
+
+![Layout of refsw](refsw_layout.png)
+
+refsw: the NMOS and PMOS switch rows face each other across one channel that carries refp and refn on 2 µm metal 3 and the four bottom-plate lines between them, each switch's NMOS unit under its PMOS unit, p and n mirrored about the axis. The decode sits in the rows above.
 
 ## Run times
 
