@@ -22,7 +22,8 @@ import argparse
 import re
 import sys
 
-from int1 import GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, via3_row, write
+from int1 import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack, stub,
+                  via3_row, write)
 
 SCHEMATIC = ROOT / "design" / "comp.spice"
 PORTS = ("inp", "inn", "clk", "bit", "bitb", "vdda", "vssa")
@@ -268,15 +269,8 @@ def build():
                 for net in track:
                     slots.setdefault((item, net), []).append(bottom + slot * TRACK_PITCH + TRACK / 2)
             y = bottom + max(len(order[item]) - 1, 0) * TRACK_PITCH + TRACK + 0.8
-        elif kind == "ring":
-            item.y0 = y + 0.2
-            y = item.y0 + 1.7
-        elif kind == "row":
-            item.y = y + (item.y - item.bottom) + 0.2
-            y = item.top + 0.2
         else:
-            item.y1 = y + 1.5
-            y = item.y1 + 0.2
+            y = stack(kind, item, y)
 
     drawing = Drawing("comp")
     for row in rows.values():
@@ -290,14 +284,7 @@ def build():
     for channel, channel_pins in pins.items():
         for net, x, side, owner, pin_y in sorted(channel_pins, key=lambda pin: pin[1]):
             track = slots[(channel, net)][0 if side == "below" else -1]
-            end = track - 0.185 if side == "above" else track + 0.185
-            drawing.box("m2", x - 0.14, pin_y, x + 0.14, end, net)
-            last = vias.get((channel, net, track))
-            if last is not None and x - last < 0.42:
-                drawing.box("m2", last - 0.14, track - 0.185, x + 0.14, track + 0.185, net)
-            else:
-                drawing.box("via2", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
-                vias[(channel, net, track)] = x
+            stub(drawing, vias, (channel, net, track), x, pin_y, track, side, net)
 
     # Draw risers and tracks
     for net, placed in risers.items():

@@ -142,6 +142,30 @@ def read_devices(path, cell):
     return devices
 
 
+def stub(drawing, vias, key, x, pin_y, track, side, net):
+    """A metal 2 stub from a pin to its track; pins under one key closer than two via2s share one"""
+    end = track - 0.185 if side == "above" else track + 0.185
+    drawing.box("m2", x - 0.14, pin_y, x + 0.14, end, net)
+    last = vias.get(key)
+    if last is not None and x - last < 0.42:
+        drawing.box("m2", last - 0.14, track - 0.185, x + 0.14, track + 0.185, net)
+    else:
+        drawing.box("via2", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
+        vias[key] = x
+
+
+def stack(kind, item, y):
+    """Place a ring's bottom, a row or a ring's top above y, and give the y above it"""
+    if kind == "ring":
+        item.y0 = y + 0.2
+        return item.y0 + 1.7
+    if kind == "row":
+        item.y = y + (item.y - item.bottom) + 0.2
+        return item.top + 0.2
+    item.y1 = y + 1.5
+    return item.y1 + 0.2
+
+
 # ---------------------------------------------------------------- transistors
 
 class Mos:
@@ -770,15 +794,8 @@ def wire(name, rows, shared, capacitor_pins, draw_capacitors, ports, quiet):
                 slot += 1 + (net in quiet)
             y = bottom + max(slot, 1) * TRACK_PITCH + 0.8
             channel_box[item] = (bottom, y)
-        elif kind == "ring":
-            item.y0 = y + 0.2
-            y = item.y0 + 1.7
-        elif kind == "row":
-            item.y = y + (item.y - item.bottom) + 0.2
-            y = item.top + 0.2
         else:
-            item.y1 = y + 1.5
-            y = item.y1 + 0.2
+            y = stack(kind, item, y)
     capacitor_bottom = y + 9.0
 
     pins = collect_pins(plan, capacitor_pins)
@@ -797,15 +814,7 @@ def wire(name, rows, shared, capacitor_pins, draw_capacitors, ports, quiet):
                 drawing.box("m4", x - value / 2, capacitor_bottom - 8.0, x + value / 2, track - 0.2, net)
                 via3_row(drawing, x, track, value)
             else:
-                end = track - 0.185 if side == "above" else track + 0.185
-                drawing.box("m2", x - 0.14, value, x + 0.14, end, net)
-                # Join pins of one net closer than two via2s, and give them one via2
-                last = vias.get((channel, net))
-                if last is not None and x - last < 0.42:
-                    drawing.box("m2", last - 0.14, track - 0.185, x + 0.14, track + 0.185, net)
-                else:
-                    drawing.box("via2", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
-                    vias[(channel, net)] = x
+                stub(drawing, vias, (channel, net), x, value, track, side, net)
             low, high = extent.get((channel, net), (x, x))
             extent[(channel, net)] = (min(low, x), max(high, x))
 

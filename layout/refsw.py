@@ -22,8 +22,8 @@ import argparse
 import re
 import sys
 
-from int1 import (ROOT, SPACING, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, via3_row,
-                  write)
+from int1 import (ROOT, SPACING, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack, stub,
+                  via3_row, write)
 
 SCHEMATIC = ROOT / "design" / "refsw.spice"
 PORTS = ("bit", "bitb", "ph2d", "ph2db", "refp", "refn", "d1p", "d1n", "d2p", "d2n", "vdda", "vssa")
@@ -224,15 +224,8 @@ def build():
                     track_y[(item, net)] = (centre, width)
                 top = centre + width / 2
             y = top + 0.8
-        elif kind == "ring":
-            item.y0 = y + 0.2
-            y = item.y0 + 1.7
-        elif kind == "row":
-            item.y = y + (item.y - item.bottom) + 0.2
-            y = item.top + 0.2
         else:
-            item.y1 = y + 1.5
-            y = item.y1 + 0.2
+            y = stack(kind, item, y)
 
     drawing = Drawing("refsw")
     for row in (switch_n, switch_p, logic_p, logic_n):
@@ -247,14 +240,7 @@ def build():
     for channel, channel_pins in pins.items():
         for net, x, side, owner, pin_y in sorted(channel_pins, key=lambda pin: pin[1]):
             track = track_y[(channel, net)][0]
-            end = track - 0.185 if side == "above" else track + 0.185
-            drawing.box("m2", x - 0.14, pin_y, x + 0.14, end, net)
-            last = vias.get((channel, net))
-            if last is not None and x - last < 0.42:
-                drawing.box("m2", last - 0.14, track - 0.185, x + 0.14, track + 0.185, net)
-            else:
-                drawing.box("via2", x - 0.1, track - 0.1, x + 0.1, track + 0.1)
-                vias[(channel, net)] = x
+            stub(drawing, vias, (channel, net), x, pin_y, track, side, net)
             low, high = extent.get((channel, net), (x, x))
             extent[(channel, net)] = (min(low, x), max(high, x))
 

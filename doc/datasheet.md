@@ -4,7 +4,7 @@ Iglarn is a fully differential, second-order, single-bit switched-capacitor delt
 
 Each OTA is a two-stage Miller amplifier whose nulling resistor is a PMOS in triode (M8), biased from a replica of the second stage (M10, M11), so that Rz follows 1/gm6 over the corners. A MIM capacitor switched onto each integrator output in ph1 makes the OTA's load equal in both phases, so the zero sits on the output pole in both: zero over pole stays within 0.91 to 1.13 for ota1 and 0.95 to 1.17 for ota2 at every corner and in both phases.
 
-The first integrator, int1, is drawn (`make layout`). Every transistor figure below comes from ngspice runs in which int1 is Magic's extraction of that layout and every other block is its schematic, except the figures read inside an OTA, which come from decks that place the OTA from its own schematic file. SNDR comes from the Python model (model/), whose parameters the model bench measures at each corner. ngspice's devices are silent in transient, so the transistors' sine figure is signal to quantization and distortion, and every noise figure, the model's included, is an estimate from .noise.
+The signal path is drawn (`make layout`): both integrators, the comparator and the DAC switches. Every transistor figure below comes from ngspice runs in which these four blocks are Magic's extractions of their layouts and the bias reference, the clock generator and the sequencer's buffers are schematics, except the figures read inside an OTA, which come from decks that place the OTA from its own schematic file. SNDR comes from the Python model (model/), whose parameters the model bench measures at each corner. ngspice's devices are silent in transient, so the transistors' sine figure is signal to quantization and distortion, and every noise figure, the model's included, is an estimate from .noise.
 
 ## Pins
 
@@ -27,15 +27,15 @@ The first integrator, int1, is drawn (`make layout`). Every transistor figure be
 3. Take dout from the first rising clock edge after valid rises, on the 29th edge, 20 cycles after the release.
 4. Drop en to power down. The sequencer clears at once, without a clock edge, so an en glitch of any length lowers valid. The clock may keep running.
 
-Within each clock cycle, ph1 (clk high) samples the input on Cs1 and v1 on Cs2a, and ph2 (clk low) integrates. ph1d and ph2d follow ph1 and ph2 by about 4 ns for bottom-plate sampling, and the phases do not overlap by 15 ns (ff_hot) to 33 ns (ss_cold). The comparator fires on a pulse of 2.5 to 3.2 ns from the fall of ph2 to the fall of ph2d, so it decides on v2 once int2 has finished integrating, and its SR latch holds the bit through the next ph2.
+Within each clock cycle, ph1 (clk high) samples the input on Cs1 and v1 on Cs2a, and ph2 (clk low) integrates. ph1d and ph2d follow ph1 and ph2 by about 4 ns for bottom-plate sampling, and the phases do not overlap by 15 ns (ff_hot) to 33 ns (ss_cold). The comparator fires on a pulse of 5.6 to 10 ns that starts when ph2d falls, so it decides on v2 once int2 has finished integrating and every DAC switch is open, and it is back in reset well before ph1 rises 16 to 34 ns after ph2d falls (comparator bench, extracted comp). Its SR latch holds the bit through the next ph2. The DAC's decode breaks before it makes: the two switch sets of a side never conduct together.
 
 ![Wake-up at tt](wakeup_tt.png)
 
-The wakeup bench at tt in the CI run below (int1 extracted): en rises at 2 µs, valid rises after the release and the 20 discarded cycles, a 1 µs en glitch after valid drops valid and the bias, and the second wake-up takes as long as the first. The dashed lines mark each wake-up's time, set by the fall of rst.
+The wakeup bench at tt in the CI run below (signal path extracted): en rises at 2 µs, valid rises after the release and the 20 discarded cycles, a 1 µs en glitch after valid drops valid and the bias, and the second wake-up takes as long as the first. The dashed lines mark each wake-up's time, set by the fall of rst.
 
 ## Results
 
-From `signoff run signoff/iglarn.toml` and `signoff run signoff/int1.toml` in `.ci/run` on a clean clone. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: transistors with int1 extracted, the model, the RTL in Icarus, or the flow's routed netlist.
+From `signoff run` on signoff/iglarn.toml, int1.toml, int2.toml, comp.toml and refsw.toml in `.ci/run` on a clean clone. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: the macro's transistors with the signal path extracted, a drawn block's extraction in its own configuration, an OTA placed from its schematic, the model, the RTL in Icarus, or the flow's routed netlist.
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
@@ -84,13 +84,13 @@ The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V a
 
 ![Spectrum of the sine run and of the model at tt](spectrum_tt.png)
 
-Left, the bitstream of the sine run in the CI run (transistors, int1 extracted, tt, 2048 cycles); right, the model at tt over 2^16 cycles on the parameters that the model bench measured in the same CI run. The transistors' record is coarse: an ideal loop with these coefficients reads 79.9 to 91.8 dB (median 84.4 dB) at -6 dBFS over 32 start phases of the tone at 2048 cycles (`make spread`, with the same measurement code). The model's 2^16-sample figure is the precise one. Both figures subtract a DC and a sine fitted with the window's weights, then count every residual bin to 1 kHz.
+Left, the bitstream of the sine run in the CI run (transistors, signal path extracted, tt, 2048 cycles); right, the model at tt over 2^16 cycles on the parameters that the model bench measured in the same CI run. The transistors' record is coarse: an ideal loop with these coefficients reads 79.9 to 91.8 dB (median 84.4 dB) at -6 dBFS over 32 start phases of the tone at 2048 cycles (`make spread`, with the same measurement code). The model's 2^16-sample figure is the precise one. Both figures subtract a DC and a sine fitted with the window's weights, then count every residual bin to 1 kHz.
 
 ## Model
 
 model/ is the Boser-Wooley loop cycle by cycle in Python, with finite OTA gain (integrator leakage), GBW and slewing (slew, then linear settling, in each ph2), kT/C noise of the drawn capacitors (4kT/Cs1 at the input), and each OTA's in-band flicker and folded thermal noise from .noise, ota1's entering at int1's input with the noise gain (Cs1 + Cp)/Cs1. Its noise draws come from a fixed seed. Its equations and what it leaves out (the ph2 kick, swing limits, comparator offset, mismatch, jitter) are in model/README.md.
 
-The model bench (benches/model_bench.py) runs at each corner through the corner's header and netlist. It places ota1 and ota2 from their own schematic files, with the bias reference, and measures each OTA's DC gain in a resistive DC loop (a 1 GΩ tie from output to input, read at 0.1 Hz), its unity-gain frequency loaded as in ph2, its slew rate on its largest step in operation (read from 20 ns after the step, past the kick of the drive's edge), and its noise as the noise bench takes it. It reads Cs1, Ci1, Cs2a, Cs2b and Ci2 from the netlist (MIMs of the extracted int1, with the extracted wiring between Ci1's plates). It then runs the transistor macro at +0.5 FS for 231 cycles, counts the clock edges from the release to valid, measures the width of ph2 for the model's settling time, and runs the model.
+The model bench (benches/model_bench.py) runs at each corner through the corner's header and netlist. It places ota1 and ota2 from their own schematic files, with the bias reference, and measures each OTA's DC gain in a resistive DC loop (a 1 GΩ tie from output to input, read at 0.1 Hz), its unity-gain frequency loaded as in ph2, its slew rate on its largest step in operation (read from 20 ns after the step, past the kick of the drive's edge), and its noise as the noise bench takes it. It reads Cs1, Ci1, Cs2a, Cs2b and Ci2 from the netlist (MIMs of the extracted int1 and int2, with the extracted wiring between each Ci's plates), takes the width of ph2 for the model's settling time from a few cycles of the clock generator alone, and runs the model. It runs no transistor record, so the fault aimed at it costs a minute or two a corner. The agreement bench (benches/agreement_bench.py) makes the same measurements, runs the transistor macro at +0.5 FS for 231 cycles, counts the clock edges from the release to valid, takes ph2's width from that run, and releases the model at the same cycle to compare the ones densities.
 
 | Parameter or figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -103,7 +103,7 @@ The model bench (benches/model_bench.py) runs at each corner through the corner'
 | Ones density, transistors and model | 0.750, 0.750 | 0.745, 0.745 | 0.745, 0.745 | 0.745, 0.750 |
 | SNDR at -6 dBFS (model, noise estimated from .noise) | 82.0 dB | 81.3 dB | 80.9 dB | 80.8 dB |
 
-The model bench takes about 5 minutes a corner on one core, nearly all of it the 231-cycle transistor run.
+{{model_times}}
 
 ## OTAs
 
@@ -124,11 +124,11 @@ ota1 draws 1.5 times the first stage and 1.25 times the second stage that the pl
 
 ![Loop gain of both OTAs in both phases at tt](loopgain_tt.png)
 
-The loopgain bench at tt in the CI run (Tian's probe, int1 extracted, int2 schematic), with each OTA inside its integrator and the switches held in ph1 or ph2. The phase stays near -90° from about 30 kHz up to the crossing, which is the tracking resistor at work. Below a few kHz the curves show the bench's 10 MΩ DC ties, not the OTAs: the OTAs' own DC gain is in the model table above.
+The loopgain bench at tt in the CI run (Tian's probe, int1 and int2 extracted), with each OTA inside its integrator and the switches held in ph1 or ph2. The phase stays near -90° from about 30 kHz up to the crossing, which is the tracking resistor at work. Below a few kHz the curves show the bench's 10 MΩ DC ties, not the OTAs: the OTAs' own DC gain is in the model table above.
 
 ![Step of int1 at tt](step_tt.png)
 
-The step bench at tt in the CI run: int1 extracted, a 0.4 V differential step against the opposite reference, with the ph2 kick and the slew back through the M7 sink. The lower axis shows the error to the final value and the ±0.1% band.
+The step bench at tt in the CI run: int1 extracted, a 0.4 V differential step against the opposite reference, with the ph2 kick and the slew back through the M7 sink. The bench holds this ph2 for 9.9 µs and judges the step against the value that the output settles to there. The lower axis shows the error to the final value and the ±0.1% band.
 
 ## Offset
 
@@ -153,10 +153,10 @@ Each block of the signal path is drawn by its own gdstk script (`make layout`, t
 
 | Block | Script | Size | Area | Extracted wiring |
 |---|---|---|---|---|
-| int1 | layout/int1.py | 279 × 299 µm | 83,539 µm² | {{int1_wiring}} |
-| int2 | layout/int2.py | 261 × 240 µm | {{int2_area}} | {{int2_wiring}} |
-| comp | layout/comp.py | 21 × 50 µm | {{comp_area}} | {{comp_wiring}} |
-| refsw | layout/refsw.py | 25 × 51 µm | {{refsw_area}} | {{refsw_wiring}} |
+| int1 | layout/int1.py | 279 × 299 µm | 83,539 µm² | 1,467 fF |
+| int2 | layout/int2.py | 261 × 240 µm | 62,647 µm² | 1,133 fF |
+| comp | layout/comp.py | 21 × 50 µm | 1,063 µm² | 153 fF |
+| refsw | layout/refsw.py | 25 × 51 µm | 1,259 µm² | 196 fF |
 
 ![Layout of int1](int1_layout.png)
 
