@@ -37,7 +37,7 @@ def transistor_run(folder):
     body = body.replace(built, str(vvp))
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
-    simulate(folder, "Iglarn transistor run for the model's ones density",
+    simulate(folder, "Iglarn transistor run for the model's agreement",
              f".include {header}\n.include {netlist}\n{body}")
     waves = read(folder / "agreement_run.txt", ["clk", "valid", "dout", "rst", "ph2"])
     threshold = 0.5 * float(waves["clk"].max())

@@ -50,7 +50,7 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **This machine runs a cycle 1.7 times slower.** The density deck as it stood before these changes (61 cycles at tt, int1 extracted) took 131 s on one core here against 78 s in the review of the finished specification, so every CPU figure from earlier runs grows by that factor. The changes of the DAC and the comparator's clock add 10% (144 s): the comparator's pulse now ends on an edge of its own.
 
-**The sine record started last.** With the sine bench listed first in signoff/iglarn.toml, a whole run on this machine still started power, powerdown, wakeup, startup, loopgain, cmstep, step and the nine density records first, and had not started the sine record 25 minutes in: signoff takes the runs in the order of the included limits' rows, where main_tt comes after the density rows. At that pace the run would have ended after about two hours. With a slot for every run (`signoff run -j 40`) the record started at once, but 22 minutes in it had run 6.9 CPU-minutes, sharing 8 cores with 14 other records. `make test` now runs every configuration at nice 10 and sets the sine record's ngspice back to nice 0, so that it keeps a core while the shorter runs share the rest.
+**The sine record started last.** With the sine bench listed first in signoff/iglarn.toml, a whole run on this machine still started power, powerdown, wakeup, startup, loopgain, cmstep, step and the nine density records first, and had not started the sine record 25 minutes in: signoff takes the runs in the order of the included limits' rows, where main_tt comes after the density rows. At that pace the run would have ended after about two hours. With a slot for every run (`signoff run -j 40`) the record started at once, but 22 minutes in it had run 6.9 CPU-minutes, sharing 8 cores with 14 other records. `make test` now runs every configuration at nice 10 and sets the sine record's ngspice back to nice 0, so that it keeps a core while the shorter runs share the rest. In the first such run the 231-cycle density and agreement records, 15 of them sharing 7 cores, passed signoff's default 30 minutes a run and were stopped; every bench but the sine now has 60.
 
 **d_cosim reports a time behind its own.** Some runs print `XSPICE time is behind vtime` once or twice: Icarus had run to a time point that ngspice then rejected, and it cannot step back. The gaps seen were 30 to 72 ps, under the sequencer's 1 ns time unit, and the 88.5 dB run printed it too.
 
