@@ -1,6 +1,6 @@
 # Iglarn datasheet
 
-Iglarn is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator in the Boser-Wooley form, with two delaying integrators (a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25) and a 1-bit DAC that reuses the input sampling capacitors. You feed it a ±0.8 V differential input, a 256 kHz clock and two references, and it gives you a bitstream for a 1 kHz band (OSR 128) and a valid flag for your decimator. It reaches 80.8 dB SNDR at -6 dBFS at its worst corner (model) on 21.5 µW at tt (transistors).
+Iglarn is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator in the Boser-Wooley form, with two delaying integrators (a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25) and a 1-bit DAC that reuses the input sampling capacitors. You feed it a ±0.8 V differential input, a 256 kHz clock and two references, and it gives you a bitstream for a 1 kHz band (OSR 128) and a valid flag for your decimator. It reaches 80.9 dB SNDR at -6 dBFS at its worst corner (model) on 21.7 µW at tt (transistors).
 
 Each OTA is a two-stage Miller amplifier whose nulling resistor is a PMOS in triode (M8), biased from a replica of the second stage (M10, M11), so that Rz follows 1/gm6 over the corners. A MIM capacitor switched onto each integrator output in ph1 makes the OTA's load equal in both phases, so the zero sits on the output pole in both: zero over pole stays within 0.91 to 1.13 for ota1 and 0.95 to 1.17 for ota2 at every corner and in both phases.
 
@@ -39,48 +39,67 @@ From `signoff run` on signoff/iglarn.toml, int1.toml, int2.toml, comp.toml and r
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
-| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, with kT/C and OTA noise | ≥ 70 dB | 80.8 dB | ff_hot | model |
-| sndr_stretch | The same, stretch row | ≥ 80 dB | 80.8 dB, met | ff_hot | model |
-| model_agreement | Model's ones density against the transistors', +0.5 FS, same window | ≤ 0.01 | 0.005 | ff_hot | model and transistors |
-| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 84.5 dB | tt | transistors |
-| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.5 µW | tt | transistors |
-| powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 124 nA | ff_hot at 85 C | transistors |
-| wake_up | en to bias within 5% and both integrators settled, over two wake-ups around a 1 µs en glitch | ≤ 50 µs | 39.2 µs | ff_hot | transistors |
+| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, with kT/C and OTA noise | ≥ 70 dB | 80.9 dB | ss_hot | model |
+| sndr_stretch | The same, stretch row | ≥ 80 dB | 80.9 dB, met | ss_hot | model |
+| model_agreement | Model's ones density against the transistors', +0.5 FS, same window (agreement bench) | ≤ 0.01 | 0.005 | ss_hot, ff_hot | model and transistors |
+| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 85.0 dB | tt | transistors |
+| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.7 µW | tt | transistors |
+| powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 133 nA | ff_hot at 85 C | transistors |
+| powerdown_vddd | Logic-rail current in the same runs, the larger magnitude | ≤ 10 nA | 0.05 nA | ff_hot at 85 C | transistors |
+| wake_up | en to bias within 5% and both integrators settled, over two wake-ups around a 1 µs en glitch | ≤ 50 µs | 39.0 µs | ff_hot | transistors |
 | startup | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner | transistors |
-| pm1_ph1 | ota1 phase margin in its integrator, ph1 | ≥ 55° | 75.5° | ff_hot | extracted |
-| pm1_ph2 | ota1 phase margin in its integrator, ph2 | ≥ 55° | 78.2° | ff_hot | extracted |
-| pm2_ph1 | ota2 phase margin in its integrator, ph1 | ≥ 55° | 79.7° | tt | schematic |
-| pm2_ph2 | ota2 phase margin in its integrator, ph2 | ≥ 55° | 83.2° | tt | schematic |
-| cm1_overshoot | int1 common-mode overshoot on a 50 mV vcm step | ≤ 20% | 5.5% | ff_hot | transistors |
-| cm2_overshoot | int2 common-mode overshoot on a 50 mV vcm step | ≤ 20% | 2.2% | tt | transistors |
-| settling | int1 0.4 V differential step to 0.1%, in the macro's configuration | ≤ 1.7 µs | 1.22 µs | ss_cold | extracted |
-| settling_drawn | The same step, in int1's own configuration (signoff/int1.toml) | ≤ 1.7 µs | 1.22 µs | ss_cold | extracted |
+| pm1_ph1 | ota1 phase margin in its integrator, ph1 | ≥ 55° | 75.0° | ff_hot | extracted |
+| pm1_ph2 | ota1 phase margin in its integrator, ph2 | ≥ 55° | 78.1° | ff_hot | extracted |
+| pm2_ph1 | ota2 phase margin in its integrator, ph1 | ≥ 55° | 72.5° | ff_hot | extracted |
+| pm2_ph1_drawn | The same, in int2's own configuration (signoff/int2.toml) | ≥ 55° | 72.5° | ff_hot | extracted |
+| pm2_ph2 | ota2 phase margin in its integrator, ph2 | ≥ 55° | 78.1° | tt | extracted |
+| cm1_overshoot | int1 common-mode overshoot on a 50 mV vcm step, once the common mode has followed the step within 15% | ≤ 20% | 6.8% | ff_hot | transistors |
+| cm2_overshoot | The same for int2 | ≤ 20% | 2.9% | ff_hot | transistors |
+| settling | int1 0.4 V differential step to 0.1%, against the value it settles to in a held ph2, in the macro's configuration | ≤ 1.7 µs | 1.23 µs | ss_cold | extracted |
+| settling_drawn | The same step, in int1's own configuration (signoff/int1.toml) | ≤ 1.7 µs | 1.23 µs | ss_cold | extracted |
 | ones_density | Ones density at +0.5 FS, 200 cycles | 0.73 to 0.77 | 0.745 to 0.750 | every corner | transistors |
 | ones_density_mismatch | The same under mismatch, 5 samples | 0.73 to 0.77 | 0.745 to 0.755 | tt | transistors |
+| decision_1mv | comp with its clock generator and the DAC: time from phc rising to the held bit at ±1 mV, each decision changing the bit (signoff/comp.toml) | ≤ 8 ns | 6.5 ns | ss_cold | extracted |
+| plate_settling | refsw: a bottom plate settled to 0.1% of a 0.8 V reference step, from ph2d rising (signoff/refsw.toml) | ≤ 40 ns | 13.2 ns | ss_hot | extracted |
 | offset | ota1 offset, sigma of 20 samples, untrimmed | reported | 4.9 mV | tt | extracted |
-| area | Drawn int1, bounding box | reported | 83,539 µm² | | layout |
+| area | Drawn int1, bounding box (int2, comp and refsw under Layout) | reported | 83,539 µm² | | layout |
 | logic_failures | Failed checks of the sequencer's self-checking bench | 0 | 0 of 567,756 | | RTL |
 | logic_reset_unknowns | Unknown outputs after reset, from all registers unknown | 0 | 0 of 369 samples | | RTL |
 | flow_violations | Routing DRC, antenna and unrouted nets after the stock OpenROAD flow | 0 | 0 | | flow |
 | flow_setup_slow, flow_hold_slow | Worst slack at the slow corner (ss, 1.60 V, -40 C), 5% derate | ≥ 0 ns | 1751 ns, 0.69 ns | | flow |
 | flow_setup_fast, flow_hold_fast | Worst slack at the fast corner (ff, 1.95 V, -40 C), 5% derate | ≥ 0 ns | 1753 ns, 0.20 ns | | flow |
 | ota1_thermal, ota1_flicker | ota1 noise in band, estimates from .noise | ≤ 9.8 µV, ≤ 12.9 µV | 9.1 µV, 11.7 µV | ff_hot, ss_hot | OTA schematic |
-| ota2_thermal, ota2_flicker | ota2 noise in band, estimates from .noise | ≤ 16.7 µV, ≤ 24 µV | 15.2 µV, 21.8 µV | ff_hot, ss_hot | OTA schematic |
+| ota2_thermal, ota2_flicker | ota2 noise in band, estimates from .noise | ≤ 16.7 µV, ≤ 24 µV | 15.3 µV, 21.8 µV | ff_hot, ss_hot | OTA schematic |
 | zero_pole1_ph1, zero_pole1_ph2 | ota1 zero over output pole | 0.8 to 1.25 | 0.91 to 1.13 | ss_cold, ff_hot | OTA schematic |
 | zero_pole2_ph1, zero_pole2_ph2 | ota2 zero over output pole | 0.8 to 1.25 | 0.95 to 1.17 | ff_hot, ss_cold | OTA schematic |
 | replica1_headroom, replica2_headroom | M8 gate above vssa | ≥ 0.05 V | 0.40 V | ss_cold | OTA schematic |
-| decisions_*, latch_* | Decisions against v2 beyond 30 mV, and latch changes while holding, in the sine, density and power runs | 0 | 0 | every run | transistors |
+| decisions_*, latch_* | Decisions against v2 beyond 30 mV, and latch changes while holding, in the sine, density, agreement and power runs | 0 | 0 (2,081 decisions in the sine run) | every run | transistors |
+| dac_overlap_* | Time in which both DAC switch sets of a side conduct, in every whole-macro run | 0 ns | 0 ns | every run | transistors |
 
-The rows ota1_thermal to latch_power are the project's own: the noise rows hold the reached worst corner plus 10%, so that later work cannot lose it. int1 also passes Magic's and the kit's KLayout DRC with no error, netgen's LVS, and extraction. Four planted faults are each caught by the row they aim at:
+powerdown_vddd, decision_1mv, plate_settling, the decisions_*, latch_* and dac_overlap_* rows and the rows from ota1_thermal to replica2_headroom are the project's own: the noise rows hold the reached worst corner plus 10%, so that later work cannot lose it. Each drawn block also passes Magic's and the kit's KLayout DRC with no error, netgen's LVS, and extraction, in its own configuration. Four planted faults are each caught by the row they aim at:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | kick_on_enable_bar | The start-up kick's gate wired to enb | startup (the reference stays dead) |
-| cs2b_sides_halved | Cs2b drawn by halving the sides of Cs2a's MIM, a quarter of its area instead of a half | sndr (53.5 to 54.3 dB in the model over the corners) |
+| cs2b_sides_halved | Cs2b drawn with half the sides of the 0.25 pF unit, a quarter of its area, in the netlist that int2's layout is drawn from | sndr, on the rebuilt and extracted int2 (20.4 to 33.9 dB in the model over the corners) |
 | seq_discard_off_by_one | valid compares its count with one less than the discard count | logic_failures |
 | rz_well_floating | The M8 and M10 well of the drawn int1 left floating | LVS of int1 (signoff/int1.toml) |
 
 The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V and -40 C, tt with low and high passives) are in [crossings](crossings.md): every block's shortest bench meets its rows there.
+
+### Power-down currents
+
+The powerdown bench prints every pin's current in both power-down states at 85 C, positive where your supply or source delivers it. At ff_hot:
+
+| Pin | After a cold start | After running |
+|---|---|---|
+| vdda | 133 nA | 82 nA |
+| vddd | 0.05 nA | -0.05 nA |
+| vcm | -79 nA | -3.7 nA |
+| refp, refn | below 0.2 nA | below 0.2 nA |
+| inp, inn | below 0.05 nA | below 0.05 nA |
+
+After a cold start the macro pushes up to 79 nA into vcm (12 nA at tt, 85 C), so your vcm buffer must sink that much with en low. Running, refp supplies 534 fC a cycle and refn takes back 530 fC (power bench at tt, 64 cycles from valid), about 137 nA each at 256 kHz.
 
 ![Spectrum of the sine run and of the model at tt](spectrum_tt.png)
 
@@ -95,15 +114,16 @@ The model bench (benches/model_bench.py) runs at each corner through the corner'
 | Parameter or figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | Cs1, Ci1 (pF a side) | 1.000, 4.046 | 1.128, 4.560 | 1.128, 4.560 | 0.879, 3.564 |
-| ota1 DC gain, GBW, slew (differential) | 58.3 dB, 2.74 MHz, 9.8 V/µs | 56.4 dB, 2.09 MHz, 6.0 V/µs | 56.3 dB, 2.16 MHz, 9.3 V/µs | 57.4 dB, 3.36 MHz, 14.9 V/µs |
-| ota2 DC gain, GBW, slew | 58.9 dB, 2.78 MHz, 4.0 V/µs | 58.9 dB, 2.05 MHz, 2.5 V/µs | 58.4 dB, 2.23 MHz, 3.6 V/µs | 56.9 dB, 3.68 MHz, 6.3 V/µs |
+| Cs2a, Cs2b, Ci2 (pF a side) | 0.500, 0.250, 1.018 | 0.567, 0.283, 1.152 | 0.567, 0.283, 1.152 | 0.437, 0.219, 0.893 |
+| ota1 DC gain, GBW, slew (differential) | 58.3 dB, 2.74 MHz, 9.8 V/µs | 56.4 dB, 2.11 MHz, 6.0 V/µs | 56.3 dB, 2.16 MHz, 9.3 V/µs | 57.4 dB, 3.44 MHz, 14.9 V/µs |
+| ota2 DC gain, GBW, slew | 58.9 dB, 2.82 MHz, 4.1 V/µs | 58.9 dB, 2.07 MHz, 2.6 V/µs | 58.4 dB, 2.25 MHz, 3.7 V/µs | 56.9 dB, 3.75 MHz, 6.6 V/µs |
 | ota1 thermal, flicker (µV in band, at the input) | 7.8, 10.5 | 6.3, 10.3 | 8.4, 11.7 | 9.1, 10.9 |
-| ph2 width | 1.93 µs | 1.92 µs | 1.92 µs | 1.93 µs |
-| Release to valid | 20 cycles | 20 | 20 | 20 |
-| Ones density, transistors and model | 0.750, 0.750 | 0.745, 0.745 | 0.745, 0.745 | 0.745, 0.750 |
-| SNDR at -6 dBFS (model, noise estimated from .noise) | 82.0 dB | 81.3 dB | 80.9 dB | 80.8 dB |
+| ph2 width (model bench's clock deck) | 1.93 µs | 1.92 µs | 1.91 µs | 1.93 µs |
+| Release to valid (agreement bench) | 20 cycles | 20 | 20 | 20 |
+| Ones density, transistors and model (agreement bench) | 0.750, 0.750 | 0.745, 0.745 | 0.750, 0.745 | 0.750, 0.745 |
+| SNDR at -6 dBFS (model, noise estimated from .noise) | 81.6 dB | 81.0 dB | 80.9 dB | 81.6 dB |
 
-{{model_times}}
+In the CI run, where every run shares the cores, the model bench took one to four minutes a corner and the agreement bench about 40 minutes, nearly all of it the 231-cycle transistor run.
 
 ## OTAs
 
@@ -176,14 +196,16 @@ refsw: the NMOS and PMOS switch rows face each other across one channel that car
 
 ## Run times
 
-Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol of 1 that XSPICE sets, and a 200 ns largest step. Do not loosen them: every looser setting tried made the comparator decide against v2 (see the design notes, Run time). The sine, density and power runs check every decision and fail on any decision against v2 beyond 30 mV.
+Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol of 1 that XSPICE sets, and a 200 ns largest step. Do not loosen them: every looser setting tried made the comparator decide against v2 (see the design notes, Run time). The sine, density, agreement and power runs check every decision and fail on any decision against v2 beyond 30 mV.
 
-| Bench | Corners and samples | Run time on one core |
+signoff starts a configuration's runs in the order of its limits' rows, so `make test` gives it a slot for every run, which starts the sine record at once, and keeps the record at a higher priority than the other runs. Wall times in that shared CI run:
+
+| Bench | Corners and samples | Wall time in the CI run |
 |---|---|---|
-| sine (2048 cycles after valid) | tt | 40 minutes alone, 43 minutes beside the other runs in CI |
-| density, model (231 cycles each) | 4 corners and 5 mismatch samples; 4 corners and the Cs2b fault's 4 | 4.7 and 5.2 to 5.7 minutes each |
-| power, wakeup, cmstep | tt; 4 corners; 4 corners | 1.9, 1.2 and 1.0 minutes |
+| sine (2048 cycles after valid) | tt | 109 minutes (6525 s), with a core of its own |
+| density, agreement (231 cycles each) | 4 corners and 5 mismatch samples; 4 corners | about 40 minutes each, sharing 7 cores with the other runs |
+| power, wakeup, cmstep | tt; 4 corners; 4 corners | 24, 18 and 17 minutes |
 
-The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet at 40 minutes after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time).
+The sine run is far longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time).
 
-The last CI run (`.ci/run` on a clean clone, every figure above) took 56 minutes of wall time on this machine's 8 cores and 138.9 CPU-minutes, against the plan's 30 minutes and 150 CPU-minutes. Both configurations ended in SIGNOFF PASS, with every planted fault caught.
+The last CI run (`.ci/run` on a clean clone, every figure above) took 110 minutes of wall time on this machine's 8 cores and 397 CPU-minutes, against the plan's 30 minutes and 150 CPU-minutes and close to CI's 120-minute limit. This machine runs a cycle of the macro 1.7 times slower than the one on which the budget was counted, and the four drawn blocks add their extractions to every run. All five configurations ended in SIGNOFF PASS, with every planted fault caught.
