@@ -85,7 +85,7 @@ powerdown_vddd, decision_1mv, plate_settling, the decisions_*, latch_* and dac_o
 | seq_discard_off_by_one | valid compares its count with one less than the discard count | logic_failures |
 | rz_well_floating | The M8 and M10 well of the drawn int1 left floating | LVS of int1 (signoff/int1.toml) |
 
-The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V and -40 C, tt with low and high passives) are in [crossings](crossings.md): every block's shortest bench meets its rows there.
+The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V and -40 C, tt with low and high passives) are in [crossings](crossings.md): every block's shortest bench met its rows there. Those runs were made before int2, the comparator and the DAC were drawn and before the comparator's clock moved after ph2d, and have not been repeated since; the comparator's and the DAC's own benches have not been run at the crossings.
 
 ### Power-down currents
 
@@ -140,7 +140,7 @@ Figures from the noise bench, which places ota1 and ota2 from their own schemati
 | Flicker noise, 4 Hz to 1 kHz | 10.5 µV at tt, 11.7 µV worst (ss_hot) | 19.8 µV at tt, 21.8 µV worst |
 | M8 gate above vssa (replica headroom) | 0.40 V at ss_cold | 0.40 V at ss_cold |
 
-ota1 draws 1.5 times the first stage and 1.25 times the second stage that the plan budgeted, for noise (a larger Cc with gm1 raised to keep GBW) and for settling on the drawn int1 (the output slews back the ph2 kick through the M7 sink). That is why the active power is about 21.5 µW, not 15 µW.
+ota1 draws 1.5 times the first stage and 1.25 times the second stage that the plan budgeted, for noise (a larger Cc with gm1 raised to keep GBW) and for settling on the drawn int1 (the output slews back the ph2 kick through the M7 sink). That is why the active power is about 21.7 µW, not 15 µW.
 
 ![Loop gain of both OTAs in both phases at tt](loopgain_tt.png)
 
@@ -148,11 +148,11 @@ The loopgain bench at tt in the CI run (Tian's probe, int1 and int2 extracted), 
 
 ![Step of int1 at tt](step_tt.png)
 
-The step bench at tt in the CI run: int1 extracted, a 0.4 V differential step against the opposite reference, with the ph2 kick and the slew back through the M7 sink. The bench holds this ph2 for 9.9 µs and judges the step against the value that the output settles to there. The lower axis shows the error to the final value and the ±0.1% band.
+The step bench at tt in the CI run: the signal path extracted, a 0.4 V differential step against the opposite reference, with the ph2 kick and the slew back through the M7 sink. The bench holds this ph2 for 9.9 µs and judges the step against the value that the output settles to there. The lower axis shows the error to the final value and the ±0.1% band.
 
 ## Offset
 
-The offset bench holds int1 in reset, with ota1 in unity feedback, over 20 fixed-seed mismatch samples at tt. The offset at ota1's input has a sigma of 4.9 mV (CI run, int1 extracted). It reaches the macro's input with the noise gain (Cs1 + Cp)/Cs1, about 1.08, so the input-referred offset is about 5.3 mV (sigma). The macro has no trim, so you must remove the offset after the decimator if your application needs to.
+The offset bench holds int1 in reset, with ota1 in unity feedback, over 20 fixed-seed mismatch samples at tt. The offset at ota1's input has a sigma of 4.9 mV (CI run, signal path extracted). It reaches the macro's input with the noise gain (Cs1 + Cp)/Cs1, about 1.08, so the input-referred offset is about 5.3 mV (sigma). The macro has no trim, so you must remove the offset after the decimator if your application needs to.
 
 ## Sequencer
 
