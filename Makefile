@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/iglarn.toml
 CORNER ?= tt
 
-.PHONY: all rtl tables sine test signoff clean layout layout-plot spread flow logic plots datasheet-plots
+.PHONY: all rtl tables sine test signoff clean layout layout-plot spread flow logic plots datasheet-plots extract cycles
 .PHONY: $(DRAWN:%=layout-%)
 
 # Run the sine and model benches at tt and plot both spectra
@@ -32,44 +32,49 @@ layout-plot: layout
 tables:
 	$(PYTHON) sizing/characterize.py
 
-sine: rtl layout
+sine: rtl extract
 	signoff sim $(CONFIG) sine --corner $(CORNER) --out build/sine
 	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model
 	$(PYTHON) benches/post/plot_spectrum.py build/sine/spec/sine/$(CORNER) doc/spectrum_$(CORNER).png build/model/spec/model/$(CORNER)
 
+# Extract each drawn block through its own configuration, whose netlist is Magic's, and merge its
+# identical parallel transistors for signoff/iglarn.toml's benches
+extract: layout
+	for block in $(DRAWN); do \
+	  signoff extract signoff/$$block.toml $$block && \
+	  $(PYTHON) layout/merge.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
+	done
+
 # Run the measurement tests, then every configuration in signoff/ whole
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+BLOCKS := $(filter-out $(CONFIG),$(CONFIGS))
 
-# The configurations run side by side, each line tagged with its name, because the sine record
-# alone takes most of the run; each verdict is printed again at the end.
-# signoff starts a configuration's runs in the order of the included limits' rows, which puts the
-# sine record behind 34 shorter runs, 9 of them density records. With a slot for every run it starts
-# at once; the other runs then share the cores at nice 10 while the record keeps nice 0, so that it
-# keeps a core to itself. Raising its priority back needs root, as CI has; elsewhere renice fails,
-# says so, and the run only takes longer.
-SLOTS := 40
-RECORD := spec/sine/
-
-test: rtl layout
+# signoff/iglarn.toml runs with signoff's default cores; the block configurations, which take
+# minutes, run beside it at nice 10. Each line is tagged with its configuration's name, and each
+# verdict is printed again at the end with its wall time.
+test: rtl layout extract
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build/logs
-	( while sleep 5; do \
-	    for pid in $$(pgrep -f "$(CURDIR)/build/signoff/iglarn/$(RECORD)"); do \
-	      [ "$$(ps -o ni= -p $$pid | tr -d ' ')" = 0 ] || renice -n 0 -p $$pid; \
-	    done; \
-	  done ) & watcher=$$!; \
 	runs=""; \
-	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); echo "make: signoff run $$config"; \
-	  ( set -o pipefail; nice -n 10 signoff run -j $(SLOTS) $$config 2>&1 | tee build/logs/$$name.log | sed -u "s/^/[$$name] /"; \
-	    echo $$? > build/logs/$$name.status ) & runs="$$runs $$!"; \
+	for config in $(CONFIG) $(BLOCKS); do \
+	  name=$$(basename $$config .toml); priority=10; [ $$config = $(CONFIG) ] && priority=0; \
+	  echo "make: signoff run $$config at nice $$priority"; \
+	  ( set -o pipefail; started=$$(date +%s); \
+	    nice -n $$priority signoff run $$config 2>&1 | tee build/logs/$$name.log | sed -u "s/^/[$$name] /"; \
+	    echo $$? > build/logs/$$name.status; echo $$(( $$(date +%s) - started )) > build/logs/$$name.seconds ) & \
+	  runs="$$runs $$!"; \
 	done; \
-	wait $$runs; kill $$watcher
-	status=0; for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  echo "make: $$config: $$(tail -n 1 build/logs/$$name.log) (exit $$(cat build/logs/$$name.status))"; \
+	wait $$runs
+	status=0; for config in $(CONFIG) $(BLOCKS); do \
+	  name=$$(basename $$config .toml); seconds=$$(cat build/logs/$$name.seconds); \
+	  echo "make: $$config: $$(tail -n 1 build/logs/$$name.log) (exit $$(cat build/logs/$$name.status)), $$(( seconds / 60 )) min $$(( seconds % 60 )) s of wall time"; \
 	  [ "$$(cat build/logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
+
+# Time the 40-cycle window of the density deck at tt, alone, outside CI
+cycles: rtl extract
+	signoff sim benches/cycles.toml cycles --corner tt --out build/cycles
+	grep -E "^(Total analysis time|Transient (iterations|timepoints)|Transient time|Load time|Matrix|Total elapsed)" build/cycles/spec/cycles/tt/run.log
 
 # Take the sequencer through the stock OpenROAD flow for sky130hd
 flow:
@@ -80,7 +85,7 @@ logic:
 	$(PYTHON) rtl/logic_bench.py
 
 # Run the loopgain, step and wakeup benches at one corner and plot them for the datasheet
-plots: rtl layout
+plots: rtl extract
 	signoff sim $(CONFIG) loopgain --corner $(CORNER) --out build/plots/loopgain
 	signoff sim $(CONFIG) step --corner $(CORNER) --out build/plots/step
 	signoff sim $(CONFIG) wakeup --corner $(CORNER) --out build/plots/wakeup
@@ -100,9 +105,9 @@ datasheet-plots:
 spread:
 	$(PYTHON) benches/post/spread.py
 
-# Run each block's shortest bench once at the crossing corners, outside CI
+# Run each block's shortest bench and the density record once at the crossing corners, outside CI
 .PHONY: crossings
-crossings: rtl
+crossings: rtl extract
 	$(PYTHON) crossings/report.py
 
 clean:

@@ -47,6 +47,12 @@ let ivcm_cold_na = -ivcm_cold*1e9
 let ivcm_warm_na = -ivcm_warm*1e9
 echo "ivcm_cold_na = $&ivcm_cold_na"
 echo "ivcm_running_na = $&ivcm_warm_na"
+* Take the larger magnitude: vcm may take current in either state
+let ivcm_worst = abs(ivcm_cold_na)
+if abs(ivcm_warm_na) > ivcm_worst
+  let ivcm_worst = abs(ivcm_warm_na)
+end
+echo "ivcm_na = $&ivcm_worst"
 meas tran irefp_cold avg vrefp#branch from=10u to=13.90625u
 meas tran irefp_warm avg vrefp#branch from=100u to=103.90625u
 let irefp_cold_na = -irefp_cold*1e9

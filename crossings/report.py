@@ -1,7 +1,7 @@
 """Crossing-corner runs and their report
 
-Runs each block's shortest bench once at each crossing corner through signoff sim, and writes
-doc/crossings.md from what signoff printed and judged. Verdicts are signoff's own; this script
+Runs each block's shortest bench, and the macro's density record, once at each crossing corner
+through signoff sim, and writes doc/crossings.md from what signoff printed and judged. Verdicts are signoff's own; this script
 only gathers them, and reports a run that fails or crashes as such.
 """
 
@@ -16,19 +16,22 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = "crossings/iglarn.toml"
+CORNERS = "crossings/corners.toml"
 OUT = ROOT / "build" / "crossings"
 DOCUMENT = Path("doc/crossings.md")
 CROSSINGS = ["ff_1v7_hot", "ss_1v9_cold", "tt_passives_low", "tt_passives_high"]
 
-# Each block's shortest bench that gives a row at the crossing's own supply and temperature.
-# wakeup (about 1.5 minutes at tt) stands for the whole macro: powerdown is shorter, but its row
-# is held at 85 C at every corner, and power and density run longer.
+# Each block's shortest bench that gives a row at the crossing's own supply and temperature, with its
+# configuration. comp and refsw run their own benches on their drawn blocks; density runs the whole
+# macro for the longest record that a corner judges, with the model's agreement.
 BENCHES = [
-    ("startup", "ibias"),
-    ("step", "int1"),
-    ("loopgain", "int2"),
-    ("wakeup", "comp, refsw, clkgen, seq, seqbuf (whole macro)"),
+    ("crossings/iglarn.toml", "startup", "ibias"),
+    ("crossings/iglarn.toml", "step", "int1"),
+    ("crossings/iglarn.toml", "loopgain", "int2"),
+    ("crossings/comp.toml", "comp", "comp (drawn)"),
+    ("crossings/refsw.toml", "refsw", "refsw (drawn)"),
+    ("crossings/iglarn.toml", "wakeup", "whole macro"),
+    ("crossings/iglarn.toml", "density", "whole macro"),
 ]
 
 
@@ -63,7 +66,7 @@ def corner_table(tables):
             corners[corner["name"]] = corner
     missing = [name for name in CROSSINGS if name not in corners]
     if missing:
-        raise SystemExit(f"crossings: {CONFIG} lacks the corners {', '.join(missing)}")
+        raise SystemExit(f"crossings: {CORNERS} lacks the corners {', '.join(missing)}")
     return [corners[name] for name in CROSSINGS]
 
 
@@ -85,12 +88,12 @@ def read_table(path):
     return rows
 
 
-def run(bench, block, corner):
-    """One signoff sim; returns what it printed, its exit code, time and judged rows."""
+def run(config, bench, block, corner):
+    """One signoff sim, without mismatch samples; returns what it printed, its exit code, time and judged rows."""
     out = OUT / bench / corner
     shutil.rmtree(out, ignore_errors=True)
     out.parent.mkdir(parents=True, exist_ok=True)
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", config, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
     print(f"crossings: {bench} at {corner} started", flush=True)
     started = time.monotonic()
     try:
@@ -155,15 +158,17 @@ def write_document(results, corners, names, wall_seconds):
         "Don't edit it: run `make crossings` again.",
         "",
         "Iglarn's rows are judged at four corners (tt, ss_cold, ss_hot, ff_hot). Before you count the "
-        "corners as closed, each block's shortest bench runs once, outside CI, at the crossings that the "
-        "specification's ranges allow: fast devices at the low supply, slow devices at the high supply and "
-        "in the cold, and typical devices with both passive extremes. The configuration is "
-        "crossings/iglarn.toml: the same library, benches and rows as signoff/iglarn.toml, with these "
-        "corners added. Each status is signoff's, from `signoff sim` at that corner.",
+        "corners as closed, each block's shortest bench and the macro's density record run once, outside CI, "
+        "at the crossings that the specification's ranges allow: fast devices at the low supply, slow devices "
+        "at the high supply and in the cold, and typical devices with both passive extremes. The "
+        "configurations are crossings/iglarn.toml, crossings/comp.toml and crossings/refsw.toml: the same "
+        "library, benches and rows as their namesakes in signoff/, with the corners of crossings/corners.toml "
+        "added. Each status is signoff's, from `signoff sim` at that corner, without mismatch samples.",
         "",
-        "The loopgain bench gives int1's margins (pm1 rows) as well as int2's. wakeup stands for the "
-        "whole macro: it is the shortest whole-macro bench whose row applies at the crossing's own supply "
-        "and temperature (powerdown's row is held at 85 C at every corner).",
+        "The loopgain bench gives int1's margins (pm1 rows) as well as int2's. comp and refsw run their own "
+        "benches on their drawn blocks. wakeup and density run the whole macro: wakeup is its shortest bench "
+        "whose row applies at the crossing's own supply and temperature, and density its 231-cycle record "
+        "with the decision, latch and DAC-overlap checks and the model's agreement.",
         "",
         "| Crossing | Devices | vdda = vddd | Temperature | Resistors and capacitors |",
         "|---|---|---|---|---|",
@@ -211,19 +216,20 @@ def main():
     if arguments.jobs < 1:
         raise SystemExit("crossings: --jobs must be at least 1")
 
-    # Read the crossings and row names from the configuration
-    tables = load_config(CONFIG)
-    corners = corner_table(tables)
-    names = spec_names(tables)
+    # Read the crossings and row names from the configurations
+    corners = corner_table(load_config(CORNERS))
+    names = {}
+    for config in sorted({config for config, _, _ in BENCHES}):
+        names.update(spec_names(load_config(config)))
 
     # Run the longest benches first
-    work = [(bench, block, corner) for bench, block in reversed(BENCHES) for corner in CROSSINGS]
+    work = [(config, bench, block, corner) for config, bench, block in reversed(BENCHES) for corner in CROSSINGS]
     print(f"crossings: {len(work)} runs, {arguments.jobs} at once", flush=True)
     started = time.monotonic()
     with ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        futures = [pool.submit(run, bench, block, corner) for bench, block, corner in work]
+        futures = [pool.submit(run, *item) for item in work]
         finished = {}
-        for future, (bench, block, corner) in zip(futures, work):
+        for future, (config, bench, block, corner) in zip(futures, work):
             try:
                 finished[(bench, block, corner)] = future.result()
             except Exception as error:
@@ -235,7 +241,7 @@ def main():
     wall_seconds = time.monotonic() - started
 
     # Write the report in the table's order
-    results = [finished[(bench, block, corner)] for bench, block in BENCHES for corner in CROSSINGS]
+    results = [finished[(bench, block, corner)] for _, bench, block in BENCHES for corner in CROSSINGS]
     failures = write_document(results, corners, names, wall_seconds)
     print(f"crossings: wrote {DOCUMENT}, {len(failures)} failed", flush=True)
     return 1 if failures else 0

@@ -1,8 +1,8 @@
 * Two-phase clock generator
 .subckt clkgen clk en ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db phc vdda vssa
 
-* Every PFET is at least 0.5 um long: the 0.15 um pfet_01v8 leaks about 1.7 nA/um at ff_hot, and
-* most outputs sit low in power-down. Each phase and its delayed phase rise from the same gate, so
+* Every PFET is at least 0.5 um long: the 0.15 um pfet_01v8 leaks about 1.7 nA/um at ff_hot.
+* In power-down ph1 and ph1d are high and ph2, ph2d and phc low. Each phase and its delayed phase rise from the same gate, so
 * they switch together; five long devices set the delays, with no chain of inverters behind them.
 * In simulation every separate edge costs time points, so the outputs switch in three groups a clock
 * edge: the old phase falls, its delayed phase falls, the new phase rises. On the clock's rising edge
@@ -12,14 +12,15 @@
 xm1 enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xm2 enb en vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
-* Start phase 1, start1b = nand(clk, en, free1)
-* The en device sits next to the output, so with en low the clk device only toggles an isolated node.
-xm3 start1b en stack1a vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm4 stack1a free1 stack1b vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm5 stack1b clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm6 start1b en vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm7 start1b free1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xm8 start1b clk vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* Start phase 1, start1b = nand(free1, or(clk, enb))
+* ph1 and ph1d stay high in power-down, so every switch to vcm that they drive holds its node at vcm.
+* free1 keeps the break-before-make when en falls during ph2.
+xm3 start1b free1 stack1a vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm4 stack1a clk vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm5 stack1a enb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm6 start1b free1 vdda vdda sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xm7 stack1p enb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ series pair, twice the width
+xm8 start1b clk stack1p vdda sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * Start phase 2, start2 = nor(clk, enb, busy1)
 * The enb device sits next to vdda, so with en low the clk device only toggles isolated nodes.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design was finished: once before design, and once more by reading the plan and the specification after the first cut had begun. The landed first cut was then reviewed with its netlists, benches and figures, and so was the finished specification, together with the plan for drawing the remaining blocks. Each row gives the failing case, its severity, the fix taken and what covers it in this project. Severity is *blocking* where the case would have failed a row, *risk* where it would have put a row at risk, and *minor* otherwise.
+The plan was reviewed twice before design was finished: once before design, and once more by reading the plan and the specification after the first cut had begun. The landed first cut was then reviewed with its netlists, benches and figures, and so was the finished specification, together with the plan for drawing the remaining blocks. The drawn signal path was then reviewed with its run time, its power-down state and its crossings. Each row gives the failing case, its severity, the fix taken and what covers it in this project. Severity is *blocking* where the case would have failed a row, *risk* where it would have put a row at risk, and *minor* otherwise.
 
 First review
 ------------
@@ -249,3 +249,56 @@ Review of the finished specification
      - blocking
      - Not yet taken: the chop mode swaps the input only and exchanges the sides of Ci1 and Ci2; it comes after the core.
      - the chop mode's rows, when it is built
+
+Review of the drawn signal path
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Covered by
+   * - 35
+     - CI took 110 of its 120 minutes: signoff starts a configuration's runs in the order of its rows, which put the sine record behind 34 runs, and make test worked round that with 40 slots, nice and a watcher that reniced the record, while four agreement records ran beside nine density records.
+     - blocking
+     - main_tt is the first row of the locked limits and the density rows follow it. make test runs signoff with its default cores and no slots, priorities or watchers; the block configurations run beside iglarn.toml at nice 10. The density bench carries the model's agreement, and the agreement bench and its rows are gone.
+     - .ci/run's printed wall time per configuration, whole wall time and CPU-minutes; the budget in the design notes
+   * - 36
+     - Power-down was not at its equilibrium: a cold start at ff_hot and 85 C drew 133 nA from vdda, 79 nA of it out through vcm, and the figure after running was read while charges still moved.
+     - risk
+     - ph1 and ph1d stay high in power-down, so the switches to vcm hold their plates there; the M7 gates join both outputs, so the sinks take what the lvt M6 units leak and the outputs sit below every switch to vcm; zp and zn are clamped to vdda. The plan's M7 gates at vssa left M6's leakage no path but vcm (design notes, Blocks).
+     - powerdown_current (193.7 nA at ff_hot, cold and running within 1 nA); powerdown_vcm, a row of the project's own (≤ 10 nA in both states)
+   * - 37
+     - The crossings predated the comparator's move after ph2d and refsw's break-before-make decode, and the comparator's and the DAC's own benches had never run at the crossings.
+     - minor
+     - The comp and refsw benches and the density record run at ff 1.7 V 85 C, ss 1.9 V -40 C and tt with low and high passives, through crossings/comp.toml, crossings/refsw.toml and crossings/iglarn.toml.
+     - doc/crossings.md
+   * - 38
+     - The run time's causes were half stated: the pending list gave the slower machine and left out that the drawn blocks made a cycle 21% dearer (401 s against 331 s for the density run on one machine).
+     - minor
+     - The pending list, the datasheet and the design notes state both causes and the cost of a cycle measured on the machine that ran CI.
+     - signoff/pending; datasheet, Run time; design notes, Run time
+   * - 39
+     - The budget counted only the records, and the faults, which signoff runs after every other check, added their minutes after the sine record.
+     - risk
+     - The budget is counted from the final CI run with a line for every configuration and fault. The density bench runs the model at the corners only; the model bench lists only ibias, int1, int2 and clkgen, the cells that it reads.
+     - .ci/run's printed figures; the budget in the design notes
+   * - 40
+     - Each finger and dummy of an extraction is a device, so every drawn block adds to a cycle; clamping the power-down nodes to a rail would put a rail across every switch to vcm.
+     - risk
+     - make extract merges identical parallel transistors into one instance with m and mult equal to the count, keeping each geometry, and drops dummies with all terminals on one net; signoff's extracted key points the macro's benches at the merged netlists. Power-down holds the plates at vcm through the switches that reach it (finding 36).
+     - CPU of a 40-cycle window before and after (design notes, Run time: 21% less); settling at four corners and the density run at tt with and without the merge
+   * - 41
+     - With iglarn.spice as the core plus the sequencer, the wake-up deck's probes of the DAC gates would not reach their nets in the core's flat extraction.
+     - blocking
+     - Not yet taken: the benches place the core as xdut with the sequencer beside it when the core is assembled.
+     - wake_up_drawn, when the core is drawn; listed in signoff/pending
+   * - 42
+     - powerdown_vddd counts seqbuf alone: the co-simulated sequencer has no leakage.
+     - minor
+     - The datasheet states the sequencer's leakage from the kit's Liberty at its fast corner, summed over the cells of its flow netlist.
+     - datasheet, Power-down currents

@@ -1,7 +1,7 @@
 """comp layout: Iglarn's StrongARM comparator drawn with gdstk
 
-Reads every device of comp from design/comp.spice and draws it with int1's single-finger
-transistors and tap rings (layout/int1.py) in one flat cell, mirrored about x = 0: the a side
+Reads every device of comp from design/comp.spice and draws it with the single-finger transistors
+and tap rings that int1 uses (layout/drawing.py) in one flat cell, mirrored about x = 0: the a side
 (inp, xa, oa, na, sa_n, q) on the left and the b side on the right. The StrongARM's n devices
 (input pair, latch, tail and the first buffer) form one row and its p devices the row above, so xa,
 xb and tail each stay on one track of the channel between them. Each input is two units side by
@@ -19,11 +19,10 @@ row and the routing spacing.
 """
 
 import argparse
-import re
 import sys
 
-from int1 import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack, stub,
-                  via3_row, write)
+from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack,
+                     stub, via3_row, write)
 
 SCHEMATIC = ROOT / "design" / "comp.spice"
 PORTS = ("inp", "inn", "clk", "bit", "bitb", "vdda", "vssa")

@@ -1,8 +1,8 @@
 """int2 layout: Iglarn's second integrator drawn with gdstk
 
 Reads ota2's unit counts and sizes, the switch's devices and every MIM's side from
-design/int2.spice, and draws int2 with int1's devices, rings and wiring (layout/int1.py) in one
-flat cell.
+design/int2.spice, and draws int2 in one flat cell with the devices, rings and wiring that int1
+uses (layout/drawing.py).
 
 Cs2a, Cs2b and Ci2 are units of one size in one array of four rows, ringed by dummies except
 below Cs2b. Ci2 takes rows 1 and 2 of four columns, p outside and n inside. The two middle columns
@@ -19,8 +19,8 @@ import argparse
 import re
 import sys
 
-from int1 import (ROOT, Array, Column, Drawing, Mos, Row, bottom_tab, read_ota, short,
-                  single_capacitor, snap, top_vias, wire, write)
+from drawing import (ROOT, Array, Column, Drawing, Mos, Row, bottom_tab, read_ota, short,
+                     single_capacitor, snap, top_vias, wire, write)
 
 SCHEMATIC = ROOT / "design" / "int2.spice"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -189,7 +189,8 @@ def rows_of(ota, switch):
     right = [unit("sink", "n", "std", device.left, "c2", "vssa") for device in reversed(left)]
     tail = [unit("tail", "n", "std", "tail", "ib", "vssa") for _ in range(tails)]
     middle = tail[: tails // 2] + [unit("bias", "n", "std", "ib", "ib", "vssa")] + tail[tails // 2:]
-    sink_row = Row([small("n", "ib", "enb", "vssa")] + left + middle + right + [small("n", "c2", "enb", "vssa")])
+    sink_row = Row([small("n", "ib", "enb", "vssa")] + left + middle + right
+                   + [small("n", "o2p", "enb", "c2"), small("n", "c2", "enb", "o2n")])
 
     # Place the input pair between dummies
     pair_dummy = lambda: unit("pair", "n", "lvt", "vssa", "vssa", "vssa")
@@ -200,8 +201,9 @@ def rows_of(ota, switch):
     load_dummy = lambda: unit("diode", "p", "lvt", "vdda", "vdda", "vdda")
     loads = [unit("diode", "p", "lvt", "xp", "xp", "vdda"), unit("cross", "p", "lvt", "xn", "xp", "vdda"),
              unit("cross", "p", "lvt", "xp", "xn", "vdda"), unit("diode", "p", "lvt", "xn", "xn", "vdda")]
-    load_row = Row([small("p", "xp", "en", "vdda"), load_dummy()] + loads
-                   + [load_dummy(), small("p", "xn", "en", "vdda")], flip=True)
+    load_row = Row([Mos("p", "std", 0.42, 0.5, "zp", "en", "vdda"), small("p", "xp", "en", "vdda"), load_dummy()]
+                   + loads + [load_dummy(), small("p", "xn", "en", "vdda"), Mos("p", "std", 0.42, 0.5, "zn", "en", "vdda")],
+                   flip=True)
 
     # Place M6 units of both sides alternately, mirrored about M11; the dummy on the left puts
     # the gates midway between the load row's, which share their channel

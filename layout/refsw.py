@@ -1,9 +1,9 @@
 """refsw layout: Iglarn's 1-bit DAC switches drawn with gdstk
 
-Reads every device of refsw from design/refsw.spice and draws it with int1's single-finger
-transistors and tap rings (layout/int1.py) in one flat cell, mirrored about x = 0: the switches of
-d1p and d2p on the left, those of d2n and d1n on the right, and the logic of on on the left, that of
-cross on the right.
+Reads every device of refsw from design/refsw.spice and draws it with the single-finger transistors
+and tap rings that int1 uses (layout/drawing.py) in one flat cell, mirrored about x = 0: the
+switches of d1p and d2p on the left, those of d2n and d1n on the right, and the logic of on on the
+left, that of cross on the right.
 
 The NMOS switch row and the low-Vt PMOS switch row face each other across one channel that holds
 refp and refn on wide metal 3 and the four bottom-plate lines between them. Each switch's NMOS unit
@@ -19,11 +19,10 @@ Before it writes, the script checks the mirror of every row and the routing spac
 """
 
 import argparse
-import re
 import sys
 
-from int1 import (ROOT, SPACING, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack, stub,
-                  via3_row, write)
+from drawing import (ROOT, SPACING, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack,
+                     stub, via3_row, write)
 
 SCHEMATIC = ROOT / "design" / "refsw.spice"
 PORTS = ("bit", "bitb", "ph2d", "ph2db", "refp", "refn", "d1p", "d1n", "d2p", "d2n", "vdda", "vssa")

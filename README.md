@@ -66,8 +66,10 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 | Command | What it does |
 |---|---|
 | `make` | Builds the sequencer and the drawn blocks' layouts, runs the sine bench (109 minutes on one core in the last CI run) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
-| `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, int1.toml, int2.toml, comp.toml, refsw.toml), side by side, with a slot for every run and the sine record kept at a higher priority (it needs root for that) |
+| `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, int1.toml, int2.toml, comp.toml, refsw.toml) with signoff's default cores, the block configurations beside iglarn.toml at nice 10; it prints each verdict again with its configuration's wall time |
 | `make layout` | Draws int1, int2, comp and refsw into build/gds/; `make layout-int2` draws one; `make layout-plot` also plots each to doc/BLOCK_layout.png |
+| `make extract` | Extracts each drawn block with `signoff extract` into build/extracted/, and merges its identical parallel transistors into build/merged/, the netlists that iglarn.toml's benches simulate |
+| `make cycles` | Runs the density deck's first 40 cycles from en at tt alone, outside CI, and prints ngspice's CPU and time-point counts: the cost of a cycle |
 | `make crossings` | Runs each block's shortest bench once at the crossing corners, outside CI, and writes doc/crossings.md |
 | `make logic` | Runs the sequencer's self-checking Icarus bench and its reset test |
 | `make flow` | Takes the sequencer through the stock OpenROAD flow for sky130hd into build/flow |
@@ -85,7 +87,7 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 | Folder | Contents |
 |---|---|
 | design/ | One subcircuit a file, and iglarn.spice, the top |
-| layout/ | One gdstk script a drawn block (int2.py, comp.py and refsw.py use int1.py's drawing classes), and the plot script |
+| layout/ | One gdstk script a drawn block, drawing.py with the drawing classes and helpers that they share, merge.py for the extractions, and the plot script |
 | rtl/ | seq.sv, the wake-up sequencer, its Icarus benches and their runner |
 | flow/ | The sequencer's flow configuration, constraints and script for the stock OpenROAD flow |
 | model/ | The Python model of the loop |

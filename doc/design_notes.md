@@ -52,6 +52,19 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **The sine record started last.** With the sine bench listed first in signoff/iglarn.toml, a whole run on this machine still started power, powerdown, wakeup, startup, loopgain, cmstep, step and the nine density records first, and had not started the sine record 25 minutes in: signoff takes the runs in the order of the included limits' rows, where main_tt comes after the density rows. At that pace the run would have ended after about two hours. With a slot for every run (`signoff run -j 40`) the record started at once, but 22 minutes in it had run 6.9 CPU-minutes, sharing 8 cores with 14 other records. `make test` now runs every configuration at nice 10 and sets the sine record's ngspice back to nice 0, so that it keeps a core while the shorter runs share the rest. In the first such run the 231-cycle density and agreement records, 15 of them sharing 7 cores, passed signoff's default 30 minutes a run and were stopped; every bench but the sine now has 60.
 
+**Drawing int2, comp and refsw made a cycle 21% dearer.** In the review of the drawn signal path the 231-cycle density deck took 401 s of CPU alone against 331 s for the previous landing's deck on the same machine: the four extractions hold 292 transistors, one for each finger and dummy, where the schematics evaluate about 200, and device evaluation is about two thirds of a run. `make extract` now merges each extraction's identical parallel transistors (same terminals, model and every parameter, drain and source swapped where their diffusions are equal) into one instance with m and mult equal to the count, and drops the dummies whose four terminals sit on one net; signoff's extracted key points iglarn.toml's benches at build/merged/. The drawn blocks' 292 transistors become 213 (int1 123 to 71, int2 93 to 79, comp 36 to 31, refsw 40 to 32), 298 in the macro with ibias, clkgen and seqbuf. Summing widths instead would be wrong: this kit's threshold correction depends on each instance's width. Checked on this machine with `signoff sim`, Magic's netlist against the merged one: int1's settling (step bench) 0.82101 against 0.82088 µs at tt, 1.2287 against 1.2288 µs at ss_cold, and equal at ss_hot (0.808 µs) and ff_hot (0.53749 µs); the density run at tt gives 0.750 both, v2 at the 222 decisions after release within 0.038 mV, and no decision differs; signoff's match of each merged netlist to its schematic passes.
+
+**The CPU of a cycle, before and after the merge.** `make cycles` runs the density deck's first 40 cycles from en at tt under ngspice's rusage. This machine's CPU time drifts with the host's load, so the two netlists ran in turn, twice each, while other work kept one or two of the 8 cores busy:
+
+| Netlists of the drawn blocks | Accepted points | Rejected points | Iterations | CPU, two runs | Matrix load |
+|---|---|---|---|---|---|
+| Magic's, as landed | 12,600 | 4,669 | 69,693 | 79.9 s, 83.9 s | 54.4 s, 57.1 s |
+| merged | 12,569 | 4,661 | 69,468 | 63.6 s, 63.1 s | 42.7 s, 42.5 s |
+
+A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This machine is slower than the review's: the same window of the landed deck took 47.7 s there.
+
+**The rejected time points come from the edges.** A run through libngspice that logged every step (tt, the same 40 cycles, merged netlists before the dummies were dropped) gave 12,621 accepted and 4,683 rejected points: 4,678 rejections by truncation error and 5 Newton failures in the comparator's latch. About ten edge groups a cycle (the clock, ph2 and ph2d falling, the DAC opening, phc and the StrongARM, the SR latch, phc's end, ph1 and ph1d, dout, the DAC closing with ph2 and ph2d rising) each take about 25 accepted and 11 rejected points: the step doubles into the edge and 5 to 12 rejections bring it down to 50 to 100 ps. The quiet rest of the cycle takes 56 accepted and 6 rejected points. Every group carries a function, so none was removed. Tried and not taken, by their counts over the same window: ending phc on free1 (3.1% fewer iterations; it leaves the StrongARM latched longer, which flipped bits before), 0.5 ns clock edges (0.3%), a 1 µs largest step (2.2%; v2 moved by 0.11 mV), method=gear (25% more), and a source that only places breakpoints before the edges (4 to 6%, but the edges move by nanoseconds between corners).
+
 **d_cosim reports a time behind its own.** Some runs print `XSPICE time is behind vtime` once or twice: Icarus had run to a time point that ngspice then rejected, and it cannot step back. The gaps seen were 30 to 72 ps, under the sequencer's 1 ns time unit, and the 88.5 dB run printed it too.
 
 ## Benches
@@ -65,6 +78,13 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 **Comparator.** With the NAND latch wired straight to the StrongARM outputs, the bit-dependent NAND load made the comparator hold one decision at ±1 mV. Two equal inverters per side now isolate the latch. With trapezoidal integration and 0.5 to 2 ns steps, 1 mV decisions came out at random in the block bench, so that bench uses gear with reltol 1e-5; an ideal clock source into gate capacitance then stopped gear at a clock edge, fixed by the bench's 100 Ω source impedance.
 
 **Sequencer buffers leaked on vddd.** In power-down at ff_hot and 85 C vddd drew 134 nA: each 1/0.15 µm PFET of seqbuf that sits off leaked 48 nA, against 0.004 nA at L 0.25 µm. The PFETs are now 3/0.35 µm: 0.05 nA, and outb rises into 100 fF in 1.4 ns at ss_cold against 1.7 ns before.
+
+**Power-down was not at its equilibrium.** At ff_hot and 85 C a cold start settled to 133 nA from vdda, 79 nA of it out through vcm, and a macro powered down after running read 82 nA while its held charges still moved. Reading every device's current in the cold start (schematic, zero-volt meters on each pin on vdda and vcm) showed the cause: with the M6 gates at vdda and the M7 gates at vssa, both OTAs' outputs float, and the lvt M6 units still leak about 80 nA into them (int1's 20 units 2.8 nA each, int2's 8 units 2.9 nA each). The outputs rose to about 1.75 V, and the current left through the off switches to vcm: 17.8 nA through each of int1's preset switches, 8.3 nA through int2's, 1.3 to 3.7 nA through the others. Three attempts, each measured at ff_hot and 85 C on the schematic:
+- ph1 and ph1d high in power-down, so the switches to vcm that they drive hold their plates at vcm: 83 nA still through vcm, because the outputs still float high.
+- the CMFB preset on in power-down as well, the outputs at vcm: 150 nA through vcm, all that M6 leaks.
+- ph1 and ph1d high, and the M7 gates joined to both outputs by two enb switches in place of the clamp to vssa: M7 sinks what M6 leaks, and the outputs sit at about 0.37 V, where every switch to vcm is firmly off. Clamps to vdda on the Miller nodes zp and zn, which reach the rest of the OTA only through M8 (off), make the state after running equal the cold one: without them it read 223 nA against 194 nA.
+
+The third is built (clkgen, int1 and int2, both integrators redrawn). With the blocks extracted and merged: vdda 193.0 nA cold and 193.7 nA after running at ff_hot, vcm 0.04 nA; at tt 32.1 and 34.9 nA, vcm 1.1 nA; at ss 5.2 and 13.9 nA, vcm 2.5 nA. vdda rose because M6 now has 1.5 V across it, where it had 0.15 V. This departs from the plan, whose M7 gates sit at vssa: with M7 off, nothing but the switches to vcm can take what M6 leaks.
 
 **Clock generator and sequencer.** Icarus reported time reversal when ngspice stepped back 35 to 85 ps after a d_cosim event at 1 ps precision; the module now uses `timescale 1ns / 1ns`. The en-low current of the clock generator was 569 nA at ff_hot from 0.15 µm PFETs on outputs that sit low in power-down; every PFET is now 0.5 µm long (0.36 nA). The delays came out 1.5 times the table estimate, because the 0.42 µm NFETs carry less than the table device and the slow nodes carry about 12 fF more; `sizing/clkgen.py` now applies both.
 
