@@ -71,11 +71,13 @@ cl2p o2p 0 {cl2}
 cl2n o2n 0 {cl2}
 
 * Hold the output common mode at vcm
-* An ideal loop stands in for the SC CMFB, which has no DC path with the switches still.
-ecm1 c1 0 vol='v(ib1) + 20*((v(o1p) + v(o1n))/2 - 0.9)'
-ecm2 c2 0 vol='v(ib2) + 20*((v(o2p) + v(o2n))/2 - 0.9)'
-ecm3 e1 0 vol='v(ib1_open) + 20*((v(b1p) + v(b1n))/2 - 0.9)'
-ecm4 e2 0 vol='v(ib2_open) + 20*((v(b2p) + v(b2n))/2 - 0.9)'
+* An ideal loop stands in for the SC CMFB, which has no DC path with the switches still. It stays
+* between the rails, as the circuit does: unbounded, it let the DC solution put c below vssa,
+* where the power-down switches from c to the outputs conduct.
+ecm1 c1 0 vol='max(0, min(v(vdda), v(ib1) + 20*((v(o1p) + v(o1n))/2 - 0.9)))'
+ecm2 c2 0 vol='max(0, min(v(vdda), v(ib2) + 20*((v(o2p) + v(o2n))/2 - 0.9)))'
+ecm3 e1 0 vol='max(0, min(v(vdda), v(ib1_open) + 20*((v(b1p) + v(b1n))/2 - 0.9)))'
+ecm4 e2 0 vol='max(0, min(v(vdda), v(ib2_open) + 20*((v(b2p) + v(b2n))/2 - 0.9)))'
 
 .control
 set num_threads=1

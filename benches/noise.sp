@@ -34,9 +34,11 @@ xota1 s1p s1n o1p o1n x1p x1n c1 ib1 ibr1 ra1 en enb vdda vssa ota1
 xota2 s2p s2n o2p o2n x2p x2n c2 ib2 ibr2 ra2 en enb vdda vssa ota2
 
 * Hold the output common mode at vcm
-* An ideal loop stands in for the SC CMFB, which has no DC path with the switches still.
-ecm1 c1 0 vol='v(ib1) + 20*((v(o1p) + v(o1n))/2 - 0.9)'
-ecm2 c2 0 vol='v(ib2) + 20*((v(o2p) + v(o2n))/2 - 0.9)'
+* An ideal loop stands in for the SC CMFB, which has no DC path with the switches still. It stays
+* between the rails, as the circuit does: unbounded, it let the DC solution put c below vssa,
+* where the power-down switches from c to the outputs conduct.
+ecm1 c1 0 vol='max(0, min(v(vdda), v(ib1) + 20*((v(o1p) + v(o1n))/2 - 0.9)))'
+ecm2 c2 0 vol='max(0, min(v(vdda), v(ib2) + 20*((v(o2p) + v(o2n))/2 - 0.9)))'
 
 * Load each output with about its phase-2 load
 * Only the unity-gain frequency reads this load; the post script takes each phase's load from the schematics.

@@ -41,11 +41,12 @@ From `signoff run` on signoff/iglarn.toml, int1.toml, int2.toml, comp.toml and r
 |---|---|---|---|---|---|
 | sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, with kT/C and OTA noise | ≥ 70 dB | 80.9 dB | ss_hot | model |
 | sndr_stretch | The same, stretch row | ≥ 80 dB | 80.9 dB, met | ss_hot | model |
-| model_agreement | Model's ones density against the transistors', +0.5 FS, same window (agreement bench) | ≤ 0.01 | 0.005 | ss_hot, ff_hot | model and transistors |
+| model_agreement | Model's ones density against the transistors', +0.5 FS, same run and window (density bench) | ≤ 0.01 | 0.005 | ss_hot, ff_hot | model and transistors |
 | main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 85.0 dB | tt | transistors |
 | active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.7 µW | tt | transistors |
 | powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 133 nA | ff_hot at 85 C | transistors |
 | powerdown_vddd | Logic-rail current in the same runs, the larger magnitude | ≤ 10 nA | 0.05 nA | ff_hot at 85 C | transistors |
+| powerdown_vcm | vcm-pin current in the same runs, the larger magnitude | ≤ 10 nA | 0.04 nA | ff_hot at 85 C | transistors |
 | wake_up | en to bias within 5% and both integrators settled, over two wake-ups around a 1 µs en glitch | ≤ 50 µs | 39.0 µs | ff_hot | transistors |
 | startup | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner | transistors |
 | pm1_ph1 | ota1 phase margin in its integrator, ph1 | ≥ 55° | 75.0° | ff_hot | extracted |
@@ -73,10 +74,10 @@ From `signoff run` on signoff/iglarn.toml, int1.toml, int2.toml, comp.toml and r
 | zero_pole1_ph1, zero_pole1_ph2 | ota1 zero over output pole | 0.8 to 1.25 | 0.91 to 1.13 | ss_cold, ff_hot | OTA schematic |
 | zero_pole2_ph1, zero_pole2_ph2 | ota2 zero over output pole | 0.8 to 1.25 | 0.95 to 1.17 | ff_hot, ss_cold | OTA schematic |
 | replica1_headroom, replica2_headroom | M8 gate above vssa | ≥ 0.05 V | 0.40 V | ss_cold | OTA schematic |
-| decisions_*, latch_* | Decisions against v2 beyond 30 mV, and latch changes while holding, in the sine, density, agreement and power runs | 0 | 0 (2,081 decisions in the sine run) | every run | transistors |
+| decisions_*, latch_* | Decisions against v2 beyond 30 mV, and latch changes while holding, in the sine, density and power runs | 0 | 0 (2,081 decisions in the sine run) | every run | transistors |
 | dac_overlap_* | Time in which both DAC switch sets of a side conduct, in every whole-macro run | 0 ns | 0 ns | every run | transistors |
 
-powerdown_vddd, decision_1mv, plate_settling, the decisions_*, latch_* and dac_overlap_* rows and the rows from ota1_thermal to replica2_headroom are the project's own: the noise rows hold the reached worst corner plus 10%, so that later work cannot lose it. Each drawn block also passes Magic's and the kit's KLayout DRC with no error, netgen's LVS, and extraction, in its own configuration. Four planted faults are each caught by the row they aim at:
+powerdown_vddd, powerdown_vcm, decision_1mv, plate_settling, the decisions_*, latch_* and dac_overlap_* rows and the rows from ota1_thermal to replica2_headroom are the project's own: the noise rows hold the reached worst corner plus 10%, so that later work cannot lose it. Each drawn block also passes Magic's and the kit's KLayout DRC with no error, netgen's LVS, and extraction, in its own configuration. Four planted faults are each caught by the row they aim at:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -89,17 +90,19 @@ The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V a
 
 ### Power-down currents
 
-The powerdown bench prints every pin's current in both power-down states at 85 C, positive where your supply or source delivers it. At ff_hot:
+With en low, clkgen holds ph1 and ph1d high and ph2, ph2d and phc low, so every switch to vcm that ph1 drives holds its plate at vcm. Each OTA's first-stage outputs are clamped to vdda, so M6 is off, and its M7 gates are joined to both outputs, so that M7 takes what the low-Vt M6 units still leak and the outputs sit at about 0.4 V, below every switch to vcm. A cold start and a macro powered down after running settle to the same currents.
+
+The powerdown bench prints every pin's current in both power-down states at 85 C, positive where your supply or source delivers it. At ff_hot (`signoff sim signoff/iglarn.toml powerdown --corner ff_hot`, signal path extracted):
 
 | Pin | After a cold start | After running |
 |---|---|---|
-| vdda | 133 nA | 82 nA |
-| vddd | 0.05 nA | -0.05 nA |
-| vcm | -79 nA | -3.7 nA |
-| refp, refn | below 0.2 nA | below 0.2 nA |
-| inp, inn | below 0.05 nA | below 0.05 nA |
+| vdda | 147.0 nA | 147.7 nA |
+| vddd | 0.05 nA | 0.05 nA |
+| vcm | 0.04 nA | 0.01 nA |
+| refp, refn | below 0.01 nA | below 0.01 nA |
+| inp, inn | below 0.01 nA | below 0.01 nA |
 
-After a cold start the macro pushes up to 79 nA into vcm (12 nA at tt, 85 C), so your vcm buffer must sink that much with en low. Running, refp supplies 534 fC a cycle and refn takes back 530 fC (power bench at tt, 64 cycles from valid), about 137 nA each at 256 kHz.
+Your vcm buffer sees no load in power-down. vddd's figure counts the logic buffers alone: the co-simulated sequencer has no leakage. In the kit's Liberty at its fast corner (sky130_fd_sc_hd, ff, 100 C, 1.95 V) the 39 cells of the sequencer's flow netlist (10 flip-flops) leak 710 nW, about 360 nA from vddd at 1.95 V; budget that on your logic rail. Running, refp supplies 534 fC a cycle and refn takes back 530 fC (power bench at tt, 64 cycles from valid), about 137 nA each at 256 kHz.
 
 ![Spectrum of the sine run and of the model at tt](spectrum_tt.png)
 
@@ -109,7 +112,7 @@ Left, the bitstream of the sine run in the CI run (transistors, signal path extr
 
 model/ is the Boser-Wooley loop cycle by cycle in Python, with finite OTA gain (integrator leakage), GBW and slewing (slew, then linear settling, in each ph2), kT/C noise of the drawn capacitors (4kT/Cs1 at the input), and each OTA's in-band flicker and folded thermal noise from .noise, ota1's entering at int1's input with the noise gain (Cs1 + Cp)/Cs1. Its noise draws come from a fixed seed. Its equations and what it leaves out (the ph2 kick, swing limits, comparator offset, mismatch, jitter) are in model/README.md.
 
-The model bench (benches/model_bench.py) runs at each corner through the corner's header and netlist. It places ota1 and ota2 from their own schematic files, with the bias reference, and measures each OTA's DC gain in a resistive DC loop (a 1 GΩ tie from output to input, read at 0.1 Hz), its unity-gain frequency loaded as in ph2, its slew rate on its largest step in operation (read from 20 ns after the step, past the kick of the drive's edge), and its noise as the noise bench takes it. It reads Cs1, Ci1, Cs2a, Cs2b and Ci2 from the netlist (MIMs of the extracted int1 and int2, with the extracted wiring between each Ci's plates), takes the width of ph2 for the model's settling time from a few cycles of the clock generator alone, and runs the model. It runs no transistor record, so the fault aimed at it costs a minute or two a corner. The agreement bench (benches/agreement_bench.py) makes the same measurements, runs the transistor macro at +0.5 FS for 231 cycles, counts the clock edges from the release to valid, takes ph2's width from that run, and releases the model at the same cycle to compare the ones densities.
+The model bench (benches/model_bench.py) runs at each corner through the corner's header and netlist. It places ota1 and ota2 from their own schematic files, with the bias reference, and measures each OTA's DC gain in a resistive DC loop (a 1 GΩ tie from output to input, read at 0.1 Hz), its unity-gain frequency loaded as in ph2, its slew rate on its largest step in operation (read from 20 ns after the step, past the kick of the drive's edge), and its noise as the noise bench takes it. It reads Cs1, Ci1, Cs2a, Cs2b and Ci2 from the netlist (MIMs of the extracted int1 and int2, with the extracted wiring between each Ci's plates), takes the width of ph2 for the model's settling time from a few cycles of the clock generator alone, and runs the model. It runs no transistor record, so the fault aimed at it costs a minute or two a corner. It lists only the cells that it reads: ibias, int1, int2 and clkgen. The density bench (benches/density_bench.py) runs the transistor macro at +0.5 FS for 231 cycles and gives ones_density, the decision, latch and DAC-overlap checks, and the clock edges from the release to valid; at each corner it then makes the model bench's measurements, takes ph2's width from its own run, and releases the model at the same cycle to compare the ones densities. At a mismatch sample it runs the record alone, since the model has no mismatch and no row reads it there.
 
 | Parameter or figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -119,8 +122,8 @@ The model bench (benches/model_bench.py) runs at each corner through the corner'
 | ota2 DC gain, GBW, slew | 58.9 dB, 2.82 MHz, 4.1 V/µs | 58.9 dB, 2.07 MHz, 2.6 V/µs | 58.4 dB, 2.25 MHz, 3.7 V/µs | 56.9 dB, 3.75 MHz, 6.6 V/µs |
 | ota1 thermal, flicker (µV in band, at the input) | 7.8, 10.5 | 6.3, 10.3 | 8.4, 11.7 | 9.1, 10.9 |
 | ph2 width (model bench's clock deck) | 1.93 µs | 1.92 µs | 1.91 µs | 1.93 µs |
-| Release to valid (agreement bench) | 20 cycles | 20 | 20 | 20 |
-| Ones density, transistors and model (agreement bench) | 0.750, 0.750 | 0.745, 0.745 | 0.750, 0.745 | 0.750, 0.745 |
+| Release to valid (density bench) | 20 cycles | 20 | 20 | 20 |
+| Ones density, transistors and model (density bench) | 0.750, 0.750 | 0.745, 0.745 | 0.750, 0.745 | 0.750, 0.745 |
 | SNDR at -6 dBFS (model, noise estimated from .noise) | 81.6 dB | 81.0 dB | 80.9 dB | 81.6 dB |
 
 In the CI run, where every run shares the cores, the model bench took one to four minutes a corner and the agreement bench about 40 minutes, nearly all of it the 231-cycle transistor run.

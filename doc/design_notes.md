@@ -65,6 +65,8 @@ A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This mac
 
 **The rejected time points come from the edges.** A run through libngspice that logged every step (tt, the same 40 cycles, merged netlists before the dummies were dropped) gave 12,621 accepted and 4,683 rejected points: 4,678 rejections by truncation error and 5 Newton failures in the comparator's latch. About ten edge groups a cycle (the clock, ph2 and ph2d falling, the DAC opening, phc and the StrongARM, the SR latch, phc's end, ph1 and ph1d, dout, the DAC closing with ph2 and ph2d rising) each take about 25 accepted and 11 rejected points: the step doubles into the edge and 5 to 12 rejections bring it down to 50 to 100 ps. The quiet rest of the cycle takes 56 accepted and 6 rejected points. Every group carries a function, so none was removed. Tried and not taken, by their counts over the same window: ending phc on free1 (3.1% fewer iterations; it leaves the StrongARM latched longer, which flipped bits before), 0.5 ns clock edges (0.3%), a 1 µs largest step (2.2%; v2 moved by 0.11 mV), method=gear (25% more), and a source that only places breakpoints before the edges (4 to 6%, but the edges move by nanoseconds between corners).
 
+**Slots and a watcher only hid the run order.** The entry above ran 14 records of 231 to 2,081 cycles on 8 cores, at the cost of 40 slots a configuration, nice and a process that reniced the record; CI then took 110 of its 120 minutes. The locked limits now list main_tt first and the density rows next, so signoff starts the longest records at once on any number of cores; `make test` runs each configuration with signoff's default cores, iglarn.toml at nice 0 and the block configurations beside it at nice 10, and every bench but the sine keeps signoff's 30 minutes. The model's agreement rides on the density record, which removes four 231-cycle records.
+
 **d_cosim reports a time behind its own.** Some runs print `XSPICE time is behind vtime` once or twice: Icarus had run to a time point that ngspice then rejected, and it cannot step back. The gaps seen were 30 to 72 ps, under the sequencer's 1 ns time unit, and the 88.5 dB run printed it too.
 
 ## Benches
@@ -87,6 +89,8 @@ A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This mac
 The third is built (clkgen, int1 and int2, both integrators redrawn). With the blocks extracted and merged: vdda 193.0 nA cold and 193.7 nA after running at ff_hot, vcm 0.04 nA; at tt 32.1 and 34.9 nA, vcm 1.1 nA; at ss 5.2 and 13.9 nA, vcm 2.5 nA. vdda rose because M6 now has 1.5 V across it, where it had 0.15 V. This departs from the plan, whose M7 gates sit at vssa: with M7 off, nothing but the switches to vcm can take what M6 leaks.
 
 **Clock generator and sequencer.** Icarus reported time reversal when ngspice stepped back 35 to 85 ps after a d_cosim event at 1 ps precision; the module now uses `timescale 1ns / 1ns`. The en-low current of the clock generator was 569 nA at ff_hot from 0.15 µm PFETs on outputs that sit low in power-down; every PFET is now 0.5 µm long (0.36 nA). The delays came out 1.5 times the table estimate, because the 0.42 µm NFETs carry less than the table device and the slow nodes carry about 12 fF more; `sizing/clkgen.py` now applies both.
+
+**The noise bench found a DC point with c below vssa.** After the power-down switches from c1 and c2 to the outputs went in, the noise bench at tt put ota2's output common mode at -0.98 V and its gain near zero, and at ff_hot both OTAs 55 mV off vcm. Its ideal CMFB (c = ib + 20 (cm - vcm)) had no bounds, so a solution with c at about -37 V turned the switches on and held the outputs there. The ideal loop in the noise and model benches now stays between the rails, as the circuit's does; every noise row holds at the four corners again.
 
 ## Layout
 
