@@ -18,13 +18,13 @@ The loopgain bench gives int1's margins (pm1 rows) as well as int2's. comp and r
 | Bench | Block | Crossing | Row | Figure | Status | Run |
 |---|---|---|---|---|---|---|
 | startup | ibias | ff_1v7_hot | startup | 0 us | met on the schematic | 2 s |
-| startup | ibias | ss_1v9_cold | startup | 0 us | met on the schematic | 3 s |
+| startup | ibias | ss_1v9_cold | startup | 0 us | met on the schematic | 2 s |
 | startup | ibias | tt_passives_low | startup | 0 us | met on the schematic | 2 s |
 | startup | ibias | tt_passives_high | startup | 0 us | met on the schematic | 2 s |
-| step | int1 | ff_1v7_hot | settling | 0.54474 us | met on the schematic | 44 s |
-| step | int1 | ss_1v9_cold | settling | 1.1486 us | met on the schematic | 49 s |
-| step | int1 | tt_passives_low | settling | 0.64419 us | met on the schematic | 36 s |
-| step | int1 | tt_passives_high | settling | 0.97775 us | met on the schematic | 48 s |
+| step | int1 | ff_1v7_hot | settling | 0.54474 us | met on the schematic | 39 s |
+| step | int1 | ss_1v9_cold | settling | 1.1486 us | met on the schematic | 36 s |
+| step | int1 | tt_passives_low | settling | 0.64419 us | met on the schematic | 40 s |
+| step | int1 | tt_passives_high | settling | 0.97775 us | met on the schematic | 36 s |
 | loopgain | int2 | ff_1v7_hot | pm1_ph1 | 72.766 deg | met on the schematic | 12 s |
 | loopgain | int2 | ff_1v7_hot | pm1_ph2 | 76.191 deg | met on the schematic | 12 s |
 | loopgain | int2 | ff_1v7_hot | pm2_ph1 | 71.727 deg | met on the schematic | 12 s |
@@ -33,62 +33,53 @@ The loopgain bench gives int1's margins (pm1 rows) as well as int2's. comp and r
 | loopgain | int2 | ss_1v9_cold | pm1_ph2 | 85.111 deg | met on the schematic | 9 s |
 | loopgain | int2 | ss_1v9_cold | pm2_ph1 | 74.431 deg | met on the schematic | 9 s |
 | loopgain | int2 | ss_1v9_cold | pm2_ph2 | 78.991 deg | met on the schematic | 9 s |
-| loopgain | int2 | tt_passives_low | pm1_ph1 | 75.433 deg | met on the schematic | 10 s |
-| loopgain | int2 | tt_passives_low | pm1_ph2 | 78.587 deg | met on the schematic | 10 s |
-| loopgain | int2 | tt_passives_low | pm2_ph1 | 71.002 deg | met on the schematic | 10 s |
-| loopgain | int2 | tt_passives_low | pm2_ph2 | 76.958 deg | met on the schematic | 10 s |
+| loopgain | int2 | tt_passives_low | pm1_ph1 | 75.433 deg | met on the schematic | 8 s |
+| loopgain | int2 | tt_passives_low | pm1_ph2 | 78.587 deg | met on the schematic | 8 s |
+| loopgain | int2 | tt_passives_low | pm2_ph1 | 71.002 deg | met on the schematic | 8 s |
+| loopgain | int2 | tt_passives_low | pm2_ph2 | 76.958 deg | met on the schematic | 8 s |
 | loopgain | int2 | tt_passives_high | pm1_ph1 | 79.327 deg | met on the schematic | 10 s |
 | loopgain | int2 | tt_passives_high | pm1_ph2 | 81.683 deg | met on the schematic | 10 s |
 | loopgain | int2 | tt_passives_high | pm2_ph1 | 73.98 deg | met on the schematic | 10 s |
 | loopgain | int2 | tt_passives_high | pm2_ph2 | 78.705 deg | met on the schematic | 10 s |
-| comp | comp (drawn) | ff_1v7_hot | decision_1mv | 3.9542 ns | met | 13 s |
-| comp | comp (drawn) | ss_1v9_cold | decision_1mv | 5.1711 ns | met | 13 s |
-| comp | comp (drawn) | tt_passives_low | decision_1mv | 4.3902 ns | met | 16 s |
-| comp | comp (drawn) | tt_passives_high | decision_1mv | 4.3858 ns | met | 16 s |
-| refsw | refsw (drawn) | ff_1v7_hot | plate_settling | 9.046 ns | met | 7 s |
-| refsw | refsw (drawn) | ss_1v9_cold | plate_settling | 12.371 ns | met | 7 s |
-| refsw | refsw (drawn) | tt_passives_low | plate_settling | 9.416 ns | met | 8 s |
-| refsw | refsw (drawn) | tt_passives_high | plate_settling | 11.394 ns | met | 8 s |
-| wakeup | whole macro | ff_1v7_hot | wake_up | 33.345 us | met on the schematic | 182 s |
-| wakeup | whole macro | ff_1v7_hot | dac_overlap_wakeup | 0 ns | met on the schematic | 182 s |
-| wakeup | whole macro | ss_1v9_cold | wake_up | 33.345 us | met on the schematic | 195 s |
-| wakeup | whole macro | ss_1v9_cold | dac_overlap_wakeup | 0 ns | met on the schematic | 195 s |
-| wakeup | whole macro | tt_passives_low | wake_up | 33.345 us | met on the schematic | 169 s |
-| wakeup | whole macro | tt_passives_low | dac_overlap_wakeup | 0 ns | met on the schematic | 169 s |
-| wakeup | whole macro | tt_passives_high | wake_up | 33.345 us | met on the schematic | 162 s |
-| wakeup | whole macro | tt_passives_high | dac_overlap_wakeup | 0 ns | met on the schematic | 162 s |
-| density | whole macro | ff_1v7_hot | ones_density | 0.745 | met on the schematic | 577 s |
-| density | whole macro | ff_1v7_hot | model_agreement | 0 | met on the schematic | 577 s |
-| density | whole macro | ff_1v7_hot | decisions_density | 0 | met on the schematic | 577 s |
-| density | whole macro | ff_1v7_hot | latch_density | 0 | met on the schematic | 577 s |
-| density | whole macro | ff_1v7_hot | dac_overlap_density | 0 ns | met on the schematic | 577 s |
-| density | whole macro | ss_1v9_cold | ones_density |  | not measured | 582 s |
-| density | whole macro | ss_1v9_cold | model_agreement |  | not measured | 582 s |
-| density | whole macro | ss_1v9_cold | decisions_density |  | not measured | 582 s |
-| density | whole macro | ss_1v9_cold | latch_density |  | not measured | 582 s |
-| density | whole macro | ss_1v9_cold | dac_overlap_density | ns | not measured | 582 s |
-| density | whole macro | tt_passives_low | ones_density | 0.745 | met on the schematic | 606 s |
-| density | whole macro | tt_passives_low | model_agreement | 0.005 | met on the schematic | 606 s |
-| density | whole macro | tt_passives_low | decisions_density | 0 | met on the schematic | 606 s |
-| density | whole macro | tt_passives_low | latch_density | 0 | met on the schematic | 606 s |
-| density | whole macro | tt_passives_low | dac_overlap_density | 0 ns | met on the schematic | 606 s |
-| density | whole macro | tt_passives_high | ones_density |  | not measured | 585 s |
-| density | whole macro | tt_passives_high | model_agreement |  | not measured | 585 s |
-| density | whole macro | tt_passives_high | decisions_density |  | not measured | 585 s |
-| density | whole macro | tt_passives_high | latch_density |  | not measured | 585 s |
-| density | whole macro | tt_passives_high | dac_overlap_density | ns | not measured | 585 s |
+| comp | comp (drawn) | ff_1v7_hot | decision_1mv | 3.9542 ns | met | 11 s |
+| comp | comp (drawn) | ss_1v9_cold | decision_1mv | 5.1711 ns | met | 14 s |
+| comp | comp (drawn) | tt_passives_low | decision_1mv | 4.3902 ns | met | 15 s |
+| comp | comp (drawn) | tt_passives_high | decision_1mv | 4.3858 ns | met | 12 s |
+| refsw | refsw (drawn) | ff_1v7_hot | plate_settling | 9.046 ns | met | 6 s |
+| refsw | refsw (drawn) | ss_1v9_cold | plate_settling | 12.371 ns | met | 8 s |
+| refsw | refsw (drawn) | tt_passives_low | plate_settling | 9.416 ns | met | 5 s |
+| refsw | refsw (drawn) | tt_passives_high | plate_settling | 11.394 ns | met | 5 s |
+| wakeup | whole macro | ff_1v7_hot | wake_up | 33.345 us | met on the schematic | 132 s |
+| wakeup | whole macro | ff_1v7_hot | dac_overlap_wakeup | 0 ns | met on the schematic | 132 s |
+| wakeup | whole macro | ss_1v9_cold | wake_up | 33.345 us | met on the schematic | 153 s |
+| wakeup | whole macro | ss_1v9_cold | dac_overlap_wakeup | 0 ns | met on the schematic | 153 s |
+| wakeup | whole macro | tt_passives_low | wake_up | 33.345 us | met on the schematic | 132 s |
+| wakeup | whole macro | tt_passives_low | dac_overlap_wakeup | 0 ns | met on the schematic | 132 s |
+| wakeup | whole macro | tt_passives_high | wake_up | 33.345 us | met on the schematic | 148 s |
+| wakeup | whole macro | tt_passives_high | dac_overlap_wakeup | 0 ns | met on the schematic | 148 s |
+| density | whole macro | ff_1v7_hot | ones_density | 0.745 | met on the schematic | 450 s |
+| density | whole macro | ff_1v7_hot | model_agreement | 0 | met on the schematic | 450 s |
+| density | whole macro | ff_1v7_hot | decisions_density | 0 | met on the schematic | 450 s |
+| density | whole macro | ff_1v7_hot | latch_density | 0 | met on the schematic | 450 s |
+| density | whole macro | ff_1v7_hot | dac_overlap_density | 0 ns | met on the schematic | 450 s |
+| density | whole macro | ss_1v9_cold | ones_density | 0.745 | met on the schematic | 499 s |
+| density | whole macro | ss_1v9_cold | model_agreement | 0.005 | met on the schematic | 499 s |
+| density | whole macro | ss_1v9_cold | decisions_density | 0 | met on the schematic | 499 s |
+| density | whole macro | ss_1v9_cold | latch_density | 0 | met on the schematic | 499 s |
+| density | whole macro | ss_1v9_cold | dac_overlap_density | 0 ns | met on the schematic | 499 s |
+| density | whole macro | tt_passives_low | ones_density | 0.745 | met on the schematic | 490 s |
+| density | whole macro | tt_passives_low | model_agreement | 0.005 | met on the schematic | 490 s |
+| density | whole macro | tt_passives_low | decisions_density | 0 | met on the schematic | 490 s |
+| density | whole macro | tt_passives_low | latch_density | 0 | met on the schematic | 490 s |
+| density | whole macro | tt_passives_low | dac_overlap_density | 0 ns | met on the schematic | 490 s |
+| density | whole macro | tt_passives_high | ones_density | 0.745 | met on the schematic | 485 s |
+| density | whole macro | tt_passives_high | model_agreement | 0.005 | met on the schematic | 485 s |
+| density | whole macro | tt_passives_high | decisions_density | 0 | met on the schematic | 485 s |
+| density | whole macro | tt_passives_high | latch_density | 0 | met on the schematic | 485 s |
+| density | whole macro | tt_passives_high | dac_overlap_density | 0 ns | met on the schematic | 485 s |
 
 ## Failed or not run
 
-- density at ss_1v9_cold: row ones_density, not measured: 1 of 1 runs gave no value: at ss_1v9_cold, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/ss_1v9_cold/spec/density/ss_1v9_cold/command.log
-- density at ss_1v9_cold: row model_agreement, not measured: 1 of 1 runs gave no value: at ss_1v9_cold, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/ss_1v9_cold/spec/density/ss_1v9_cold/command.log
-- density at ss_1v9_cold: row decisions_density, not measured: 1 of 1 runs gave no value: at ss_1v9_cold, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/ss_1v9_cold/spec/density/ss_1v9_cold/command.log
-- density at ss_1v9_cold: row latch_density, not measured: 1 of 1 runs gave no value: at ss_1v9_cold, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/ss_1v9_cold/spec/density/ss_1v9_cold/command.log
-- density at ss_1v9_cold: row dac_overlap_density, not measured: 1 of 1 runs gave no value: at ss_1v9_cold, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/ss_1v9_cold/spec/density/ss_1v9_cold/command.log
-- density at tt_passives_high: row ones_density, not measured: 1 of 1 runs gave no value: at tt_passives_high, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/tt_passives_high/spec/density/tt_passives_high/command.log
-- density at tt_passives_high: row model_agreement, not measured: 1 of 1 runs gave no value: at tt_passives_high, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/tt_passives_high/spec/density/tt_passives_high/command.log
-- density at tt_passives_high: row decisions_density, not measured: 1 of 1 runs gave no value: at tt_passives_high, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/tt_passives_high/spec/density/tt_passives_high/command.log
-- density at tt_passives_high: row latch_density, not measured: 1 of 1 runs gave no value: at tt_passives_high, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/tt_passives_high/spec/density/tt_passives_high/command.log
-- density at tt_passives_high: row dac_overlap_density, not measured: 1 of 1 runs gave no value: at tt_passives_high, the command of bench density exited with 1: density: gain is below 1 at the lowest frequency; see build/crossings/density/tt_passives_high/spec/density/tt_passives_high/command.log
+Nothing failed, and every run finished.
 
-The 28 runs took 10.1 minutes of wall time.
+The 28 runs took 8.3 minutes of wall time.
