@@ -270,8 +270,8 @@ Review of the drawn signal path
    * - 36
      - Power-down was not at its equilibrium: a cold start at ff_hot and 85 C drew 133 nA from vdda, 79 nA of it out through vcm, and the figure after running was read while charges still moved.
      - risk
-     - ph1 and ph1d stay high in power-down, so the switches to vcm hold their plates there; the M7 gates join both outputs, so the sinks take what the lvt M6 units leak and the outputs sit below every switch to vcm; zp and zn are clamped to vdda. The plan's M7 gates at vssa left M6's leakage no path but vcm (design notes, Blocks).
-     - powerdown_current (193.7 nA at ff_hot, cold and running within 1 nA); powerdown_vcm, a row of the project's own (≤ 10 nA in both states)
+     - ph1 and ph1d stay high in power-down, so the switches to vcm hold their plates there; the M7 gates join both outputs, so the sinks take what the lvt M6 units leak and the outputs sit below every switch to vcm; zp and zn are clamped to vdda; refsw's NOR pull-ups, which leaked 44 nA, are 0.25 µm long. The plan's M7 gates at vssa left M6's leakage no path but vcm (design notes, Blocks).
+     - powerdown_current (147.7 nA at ff_hot, cold and running within 1 nA); powerdown_vcm, a row of the project's own (≤ 10 nA in both states, 2.5 nA at worst)
    * - 37
      - The crossings predated the comparator's move after ph2d and refsw's break-before-make decode, and the comparator's and the DAC's own benches had never run at the crossings.
      - minor

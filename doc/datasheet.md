@@ -39,38 +39,38 @@ From `signoff run` on signoff/iglarn.toml, int1.toml, int2.toml, comp.toml and r
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
-| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, with kT/C and OTA noise | ≥ 70 dB | 80.9 dB | ss_hot | model |
-| sndr_stretch | The same, stretch row | ≥ 80 dB | 80.9 dB, met | ss_hot | model |
-| model_agreement | Model's ones density against the transistors', +0.5 FS, same run and window (density bench) | ≤ 0.01 | 0.005 | ss_hot, ff_hot | model and transistors |
-| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 85.0 dB | tt | transistors |
+| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, with kT/C and OTA noise | ≥ 70 dB | 81.0 dB | ss_cold | model |
+| sndr_stretch | The same, stretch row | ≥ 80 dB | 81.0 dB, met | ss_cold | model |
+| model_agreement | Model's ones density against the transistors', +0.5 FS, same run and window (density bench) | ≤ 0.01 | 0.005 | ss_cold, ff_hot | model and transistors |
+| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 89.6 dB | tt | transistors |
 | active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.7 µW | tt | transistors |
-| powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 133 nA | ff_hot at 85 C | transistors |
+| powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 147.7 nA | ff_hot at 85 C | transistors |
 | powerdown_vddd | Logic-rail current in the same runs, the larger magnitude | ≤ 10 nA | 0.05 nA | ff_hot at 85 C | transistors |
-| powerdown_vcm | vcm-pin current in the same runs, the larger magnitude | ≤ 10 nA | 0.04 nA | ff_hot at 85 C | transistors |
-| wake_up | en to bias within 5% and both integrators settled, over two wake-ups around a 1 µs en glitch | ≤ 50 µs | 39.0 µs | ff_hot | transistors |
+| powerdown_vcm | vcm-pin current in the same runs, the larger magnitude | ≤ 10 nA | 2.5 nA | ss_cold and ss_hot at 85 C | transistors |
+| wake_up | en to bias within 5% and both integrators settled, over two wake-ups around a 1 µs en glitch | ≤ 50 µs | 33.3 µs | ss_cold | transistors |
 | startup | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner | transistors |
-| pm1_ph1 | ota1 phase margin in its integrator, ph1 | ≥ 55° | 75.0° | ff_hot | extracted |
-| pm1_ph2 | ota1 phase margin in its integrator, ph2 | ≥ 55° | 78.1° | ff_hot | extracted |
-| pm2_ph1 | ota2 phase margin in its integrator, ph1 | ≥ 55° | 72.5° | ff_hot | extracted |
-| pm2_ph1_drawn | The same, in int2's own configuration (signoff/int2.toml) | ≥ 55° | 72.5° | ff_hot | extracted |
-| pm2_ph2 | ota2 phase margin in its integrator, ph2 | ≥ 55° | 78.1° | tt | extracted |
-| cm1_overshoot | int1 common-mode overshoot on a 50 mV vcm step, once the common mode has followed the step within 15% | ≤ 20% | 6.8% | ff_hot | transistors |
-| cm2_overshoot | The same for int2 | ≤ 20% | 2.9% | ff_hot | transistors |
+| pm1_ph1 | ota1 phase margin in its integrator, ph1 | ≥ 55° | 73.6° | ff_hot | extracted |
+| pm1_ph2 | ota1 phase margin in its integrator, ph2 | ≥ 55° | 76.8° | ff_hot | extracted |
+| pm2_ph1 | ota2 phase margin in its integrator, ph1 | ≥ 55° | 72.4° | ff_hot | extracted |
+| pm2_ph1_drawn | The same, in int2's own configuration (signoff/int2.toml) | ≥ 55° | 72.4° | ff_hot | extracted |
+| pm2_ph2 | ota2 phase margin in its integrator, ph2 | ≥ 55° | 77.9° | tt | extracted |
+| cm1_overshoot | int1 common-mode overshoot on a 50 mV vcm step, once the common mode has followed the step within 15% | ≤ 20% | 6.6% | ff_hot | transistors |
+| cm2_overshoot | The same for int2 | ≤ 20% | 2.6% | ff_hot | transistors |
 | settling | int1 0.4 V differential step to 0.1%, against the value it settles to in a held ph2, in the macro's configuration | ≤ 1.7 µs | 1.23 µs | ss_cold | extracted |
-| settling_drawn | The same step, in int1's own configuration (signoff/int1.toml) | ≤ 1.7 µs | 1.23 µs | ss_cold | extracted |
+| settling_drawn | The same step, in int1's own configuration (signoff/int1.toml) | ≤ 1.7 µs | 1.22 µs | ss_cold | extracted |
 | ones_density | Ones density at +0.5 FS, 200 cycles | 0.73 to 0.77 | 0.745 to 0.750 | every corner | transistors |
 | ones_density_mismatch | The same under mismatch, 5 samples | 0.73 to 0.77 | 0.745 to 0.755 | tt | transistors |
 | decision_1mv | comp with its clock generator and the DAC: time from phc rising to the held bit at ±1 mV, each decision changing the bit (signoff/comp.toml) | ≤ 8 ns | 6.5 ns | ss_cold | extracted |
-| plate_settling | refsw: a bottom plate settled to 0.1% of a 0.8 V reference step, from ph2d rising (signoff/refsw.toml) | ≤ 40 ns | 13.2 ns | ss_hot | extracted |
-| offset | ota1 offset, sigma of 20 samples, untrimmed | reported | 4.9 mV | tt | extracted |
-| area | Drawn int1, bounding box (int2, comp and refsw under Layout) | reported | 83,539 µm² | | layout |
+| plate_settling | refsw: a bottom plate settled to 0.1% of a 0.8 V reference step, from ph2d rising (signoff/refsw.toml) | ≤ 40 ns | 13.5 ns | ss_hot | extracted |
+| offset | ota1 offset, sigma of 20 samples, untrimmed | reported | 3.6 mV | tt | extracted |
+| area | Drawn int1, bounding box (int2, comp and refsw under Layout) | reported | 84,098 µm² | | layout |
 | logic_failures | Failed checks of the sequencer's self-checking bench | 0 | 0 of 567,756 | | RTL |
 | logic_reset_unknowns | Unknown outputs after reset, from all registers unknown | 0 | 0 of 369 samples | | RTL |
 | flow_violations | Routing DRC, antenna and unrouted nets after the stock OpenROAD flow | 0 | 0 | | flow |
 | flow_setup_slow, flow_hold_slow | Worst slack at the slow corner (ss, 1.60 V, -40 C), 5% derate | ≥ 0 ns | 1751 ns, 0.69 ns | | flow |
 | flow_setup_fast, flow_hold_fast | Worst slack at the fast corner (ff, 1.95 V, -40 C), 5% derate | ≥ 0 ns | 1753 ns, 0.20 ns | | flow |
-| ota1_thermal, ota1_flicker | ota1 noise in band, estimates from .noise | ≤ 9.8 µV, ≤ 12.9 µV | 9.1 µV, 11.7 µV | ff_hot, ss_hot | OTA schematic |
-| ota2_thermal, ota2_flicker | ota2 noise in band, estimates from .noise | ≤ 16.7 µV, ≤ 24 µV | 15.3 µV, 21.8 µV | ff_hot, ss_hot | OTA schematic |
+| ota1_thermal, ota1_flicker | ota1 noise in band, estimates from .noise | ≤ 9.8 µV, ≤ 12.9 µV | 9.0 µV, 11.7 µV | ff_hot, ss_hot | OTA schematic |
+| ota2_thermal, ota2_flicker | ota2 noise in band, estimates from .noise | ≤ 16.7 µV, ≤ 24 µV | 15.2 µV, 21.8 µV | ff_hot, ss_hot | OTA schematic |
 | zero_pole1_ph1, zero_pole1_ph2 | ota1 zero over output pole | 0.8 to 1.25 | 0.91 to 1.13 | ss_cold, ff_hot | OTA schematic |
 | zero_pole2_ph1, zero_pole2_ph2 | ota2 zero over output pole | 0.8 to 1.25 | 0.95 to 1.17 | ff_hot, ss_cold | OTA schematic |
 | replica1_headroom, replica2_headroom | M8 gate above vssa | ≥ 0.05 V | 0.40 V | ss_cold | OTA schematic |
@@ -118,15 +118,15 @@ The model bench (benches/model_bench.py) runs at each corner through the corner'
 |---|---|---|---|---|
 | Cs1, Ci1 (pF a side) | 1.000, 4.046 | 1.128, 4.560 | 1.128, 4.560 | 0.879, 3.564 |
 | Cs2a, Cs2b, Ci2 (pF a side) | 0.500, 0.250, 1.018 | 0.567, 0.283, 1.152 | 0.567, 0.283, 1.152 | 0.437, 0.219, 0.893 |
-| ota1 DC gain, GBW, slew (differential) | 58.3 dB, 2.74 MHz, 9.8 V/µs | 56.4 dB, 2.11 MHz, 6.0 V/µs | 56.3 dB, 2.16 MHz, 9.3 V/µs | 57.4 dB, 3.44 MHz, 14.9 V/µs |
-| ota2 DC gain, GBW, slew | 58.9 dB, 2.82 MHz, 4.1 V/µs | 58.9 dB, 2.07 MHz, 2.6 V/µs | 58.4 dB, 2.25 MHz, 3.7 V/µs | 56.9 dB, 3.75 MHz, 6.6 V/µs |
-| ota1 thermal, flicker (µV in band, at the input) | 7.8, 10.5 | 6.3, 10.3 | 8.4, 11.7 | 9.1, 10.9 |
+| ota1 DC gain, GBW, slew (differential) | 58.3 dB, 2.69 MHz, 9.8 V/µs | 56.4 dB, 2.09 MHz, 6.0 V/µs | 56.3 dB, 2.13 MHz, 9.3 V/µs | 57.4 dB, 3.36 MHz, 14.9 V/µs |
+| ota2 DC gain, GBW, slew | 58.9 dB, 2.79 MHz, 4.1 V/µs | 58.9 dB, 2.06 MHz, 2.6 V/µs | 58.4 dB, 2.23 MHz, 3.7 V/µs | 56.9 dB, 3.70 MHz, 6.6 V/µs |
+| ota1 thermal, flicker (µV in band, at the input) | 7.8, 10.5 | 6.3, 10.3 | 8.3, 11.7 | 9.0, 10.9 |
 | ph2 width (model bench's clock deck) | 1.93 µs | 1.92 µs | 1.91 µs | 1.93 µs |
 | Release to valid (density bench) | 20 cycles | 20 | 20 | 20 |
-| Ones density, transistors and model (density bench) | 0.750, 0.750 | 0.745, 0.745 | 0.750, 0.745 | 0.750, 0.745 |
-| SNDR at -6 dBFS (model, noise estimated from .noise) | 81.6 dB | 81.0 dB | 80.9 dB | 81.6 dB |
+| Ones density, transistors and model (density bench) | 0.750, 0.750 | 0.750, 0.745 | 0.745, 0.745 | 0.750, 0.745 |
+| SNDR at -6 dBFS (model, noise estimated from .noise) | 81.6 dB | 81.0 dB | 81.4 dB | 81.0 dB |
 
-In the CI run, where every run shares the cores, the model bench took one to four minutes a corner and the agreement bench about 40 minutes, nearly all of it the 231-cycle transistor run.
+In the CI run the model bench took about 20 s a corner, and the density bench 8 to 10 minutes a corner, nearly all of it the 231-cycle transistor record (8 to 10 minutes a record at the four corners and five mismatch samples, while every core was busy).
 
 ## OTAs
 
@@ -176,8 +176,8 @@ Each block of the signal path is drawn by its own gdstk script (`make layout`, t
 
 | Block | Script | Size | Area | Extracted wiring |
 |---|---|---|---|---|
-| int1 | layout/int1.py | 279 × 299 µm | 83,539 µm² | 1,467 fF |
-| int2 | layout/int2.py | 261 × 240 µm | 62,647 µm² | 1,133 fF |
+| int1 | layout/int1.py | 279 × 301 µm | 84,098 µm² | 1,487 fF |
+| int2 | layout/int2.py | 261 × 242 µm | 63,170 µm² | 1,151 fF |
 | comp | layout/comp.py | 21 × 50 µm | 1,063 µm² | 153 fF |
 | refsw | layout/refsw.py | 25 × 51 µm | 1,259 µm² | 196 fF |
 
@@ -199,16 +199,18 @@ refsw: the NMOS and PMOS switch rows face each other across one channel that car
 
 ## Run times
 
-Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol of 1 that XSPICE sets, and a 200 ns largest step. Do not loosen them: every looser setting tried made the comparator decide against v2 (see the design notes, Run time). The sine, density, agreement and power runs check every decision and fail on any decision against v2 beyond 30 mV.
+Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol of 1 that XSPICE sets, and a 200 ns largest step. Do not loosen them: every looser setting tried made the comparator decide against v2 (see the design notes, Run time). The sine, density and power runs check every decision and fail on any decision against v2 beyond 30 mV.
 
-signoff starts a configuration's runs in the order of its limits' rows, so `make test` gives it a slot for every run, which starts the sine record at once, and keeps the record at a higher priority than the other runs. Wall times in that shared CI run:
+The benches simulate each drawn block's extraction with its identical parallel transistors merged (`make extract`): one instance with m and mult equal to the count, each device's geometry kept, and the dummies with all terminals on one net dropped. Against Magic's netlists this gives the same settling at four corners within 0.02% and the same density run, and a cycle costs 21% less (design notes, Run time).
+
+signoff starts a configuration's runs in the order of its limits' rows, which list main_tt first and the density rows next, so the sine record starts at once; `make test` runs every configuration with signoff's default cores. Wall times in the last CI run (`.ci/run` on a clean clone, 8 cores):
 
 | Bench | Corners and samples | Wall time in the CI run |
 |---|---|---|
-| sine (2048 cycles after valid) | tt | 109 minutes (6525 s), with a core of its own |
-| density, agreement (231 cycles each) | 4 corners and 5 mismatch samples; 4 corners | about 40 minutes each, sharing 7 cores with the other runs |
-| power, wakeup, cmstep | tt; 4 corners; 4 corners | 24, 18 and 17 minutes |
+| sine (2048 cycles after valid) | tt | 65.1 minutes (3866 s of ngspice CPU) |
+| density (231 cycles, with the model at the corners) | 4 corners and 5 mismatch samples | 8.1 to 10.2 minutes each |
+| power, wakeup, cmstep, powerdown | tt; 4 corners; 4 corners; 4 corners at 85 C | 13, 13 to 14, 15 and 11 minutes, every core busy |
 
-The sine run is far longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time).
+The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time). Two causes were measured: the machine (the review's machine ran the landed deck's 40-cycle window in 47.7 s of CPU, this one in 80 to 84 s), and the extractions, which made a cycle 21% dearer when int2, the comparator and the DAC were drawn (401 s against 331 s for the density run on the review's machine) until their parallel devices were merged.
 
-The last CI run (`.ci/run` on a clean clone, every figure above) took 110 minutes of wall time on this machine's 8 cores and 397 CPU-minutes, against the plan's 30 minutes and 150 CPU-minutes and close to CI's 120-minute limit. This machine runs a cycle of the macro 1.7 times slower than the one on which the budget was counted, and the four drawn blocks add their extractions to every run. All five configurations ended in SIGNOFF PASS, with every planted fault caught.
+The last CI run took 66 minutes of wall time on this machine's 8 cores and 179.6 CPU-minutes, within the plan's 80 minutes and 250 CPU-minutes for the drawn signal path. All five configurations ended in SIGNOFF PASS, with every planted fault caught.

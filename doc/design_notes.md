@@ -52,9 +52,9 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **The sine record started last.** With the sine bench listed first in signoff/iglarn.toml, a whole run on this machine still started power, powerdown, wakeup, startup, loopgain, cmstep, step and the nine density records first, and had not started the sine record 25 minutes in: signoff takes the runs in the order of the included limits' rows, where main_tt comes after the density rows. At that pace the run would have ended after about two hours. With a slot for every run (`signoff run -j 40`) the record started at once, but 22 minutes in it had run 6.9 CPU-minutes, sharing 8 cores with 14 other records. `make test` now runs every configuration at nice 10 and sets the sine record's ngspice back to nice 0, so that it keeps a core while the shorter runs share the rest. In the first such run the 231-cycle density and agreement records, 15 of them sharing 7 cores, passed signoff's default 30 minutes a run and were stopped; every bench but the sine now has 60.
 
-**Drawing int2, comp and refsw made a cycle 21% dearer.** In the review of the drawn signal path the 231-cycle density deck took 401 s of CPU alone against 331 s for the previous landing's deck on the same machine: the four extractions hold 292 transistors, one for each finger and dummy, where the schematics evaluate about 200, and device evaluation is about two thirds of a run. `make extract` now merges each extraction's identical parallel transistors (same terminals, model and every parameter, drain and source swapped where their diffusions are equal) into one instance with m and mult equal to the count, and drops the dummies whose four terminals sit on one net; signoff's extracted key points iglarn.toml's benches at build/merged/. The drawn blocks' 292 transistors become 213 (int1 123 to 71, int2 93 to 79, comp 36 to 31, refsw 40 to 32), 298 in the macro with ibias, clkgen and seqbuf. Summing widths instead would be wrong: this kit's threshold correction depends on each instance's width. Checked on this machine with `signoff sim`, Magic's netlist against the merged one: int1's settling (step bench) 0.82101 against 0.82088 µs at tt, 1.2287 against 1.2288 µs at ss_cold, and equal at ss_hot (0.808 µs) and ff_hot (0.53749 µs); the density run at tt gives 0.750 both, v2 at the 222 decisions after release within 0.038 mV, and no decision differs; signoff's match of each merged netlist to its schematic passes.
+**Drawing int2, comp and refsw made a cycle 21% dearer.** In the review of the drawn signal path the 231-cycle density deck took 401 s of CPU alone against 331 s for the previous landing's deck on the same machine: the four extractions hold 292 transistors, one for each finger and dummy, where the schematics evaluate about 200, and device evaluation is about two thirds of a run. `make extract` now merges each extraction's identical parallel transistors (same terminals, model and every parameter, drain and source swapped where their diffusions are equal) into one instance with m and mult equal to the count, and drops the dummies whose four terminals sit on one net; signoff's extracted key points iglarn.toml's benches at build/merged/. The drawn blocks' 292 transistors become 213 (int1 123 to 71, int2 93 to 79, comp 36 to 31, refsw 40 to 32), 298 in the macro with ibias, clkgen and seqbuf. After the power-down repair below, 298 drawn transistors become 219. Summing widths instead would be wrong: this kit's threshold correction depends on each instance's width. Checked on this machine with `signoff sim`, Magic's netlist against the merged one: int1's settling (step bench) 0.82101 against 0.82088 µs at tt, 1.2287 against 1.2288 µs at ss_cold, and equal at ss_hot (0.808 µs) and ff_hot (0.53749 µs); the density run at tt gives 0.750 both, v2 at the 222 decisions after release within 0.038 mV, and no decision differs; signoff's match of each merged netlist to its schematic passes.
 
-**The CPU of a cycle, before and after the merge.** `make cycles` runs the density deck's first 40 cycles from en at tt under ngspice's rusage. This machine's CPU time drifts with the host's load, so the two netlists ran in turn, twice each, while other work kept one or two of the 8 cores busy:
+**The CPU of a cycle, before and after the merge.** `make cycles` runs the density deck's first 40 cycles from en at tt under ngspice's rusage. This machine's CPU time drifts with the host's load, so the two netlists ran in turn, twice each, while other work kept one or two of the 8 cores busy (the design before the power-down repair):
 
 | Netlists of the drawn blocks | Accepted points | Rejected points | Iterations | CPU, two runs | Matrix load |
 |---|---|---|---|---|---|
@@ -68,6 +68,25 @@ A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This mac
 **Slots and a watcher only hid the run order.** The entry above ran 14 records of 231 to 2,081 cycles on 8 cores, at the cost of 40 slots a configuration, nice and a process that reniced the record; CI then took 110 of its 120 minutes. The locked limits now list main_tt first and the density rows next, so signoff starts the longest records at once on any number of cores; `make test` runs each configuration with signoff's default cores, iglarn.toml at nice 0 and the block configurations beside it at nice 10, and every bench but the sine keeps signoff's 30 minutes. The model's agreement rides on the density record, which removes four 231-cycle records.
 
 **d_cosim reports a time behind its own.** Some runs print `XSPICE time is behind vtime` once or twice: Icarus had run to a time point that ngspice then rejected, and it cannot step back. The gaps seen were 30 to 72 ps, under the sequencer's 1 ns time unit, and the 88.5 dB run printed it too.
+
+## Budget
+
+Counted from the last CI run (`.ci/run` on a clean clone with an empty HOME, this machine's 8 cores). It took 66 minutes of wall time and 179.6 CPU-minutes, against the plan's 80 minutes and 250 CPU-minutes with the signal path drawn; every configuration ended in SIGNOFF PASS. Count the next change against these lines.
+
+| Part | Wall time | Note |
+|---|---|---|
+| install, build, tests, extraction | about 1 minute | before any configuration starts |
+| signoff/iglarn.toml | 65 min 37 s | the sine record sets it |
+| sine record alone in it | 65.1 minutes | 3866 s of ngspice CPU over 2081 cycles; about 20 minutes of it with every core busy |
+| density records (9) | 8.1 to 10.2 minutes each | the model at the four corners adds about 20 s each |
+| power, wakeup, cmstep, powerdown | 13, 13 to 14, 15, 11 minutes | every core busy |
+| iglarn's faults (kick_on_enable_bar, seq_discard_off_by_one, cs2b_sides_halved) | 50 s together | after the sine record, at the end |
+| signoff/int1.toml | 10 min 36 s | at nice 10 beside iglarn.toml; its fault rz_well_floating 28 s |
+| signoff/comp.toml | 2 min 55 s | at nice 10 |
+| signoff/int2.toml | 1 min 50 s | at nice 10 |
+| signoff/refsw.toml | 1 min 6 s | at nice 10 |
+
+The cost of a cycle on this machine: 61.5 s of CPU for the 40-cycle window of `make cycles` at tt, alone, with the design as it stands (12,528 accepted and 4,550 rejected time points, 67,324 iterations). In the whole run the whole-macro records hold about 4,800 cycles (sine 2,081, density 9 × 231, power 97, wakeup 4 × 56, cmstep 4 × 51, powerdown 4 × 27), about 123 CPU-minutes at that cost alone; the rest of the 179.6 is their loss while every core is busy, the OTA, step, offset and loop-gain decks, the flow, and each block's DRC, LVS and extraction. Below about 180 CPU-minutes a 2-core machine would finish within CI's cut-off as well; that run was not made.
 
 ## Benches
 
@@ -86,7 +105,7 @@ A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This mac
 - the CMFB preset on in power-down as well, the outputs at vcm: 150 nA through vcm, all that M6 leaks.
 - ph1 and ph1d high, and the M7 gates joined to both outputs by two enb switches in place of the clamp to vssa: M7 sinks what M6 leaks, and the outputs sit at about 0.37 V, where every switch to vcm is firmly off. Clamps to vdda on the Miller nodes zp and zn, which reach the rest of the OTA only through M8 (off), make the state after running equal the cold one: without them it read 223 nA against 194 nA.
 
-The third is built (clkgen, int1 and int2, both integrators redrawn). With the blocks extracted and merged: vdda 193.0 nA cold and 193.7 nA after running at ff_hot, vcm 0.04 nA; at tt 32.1 and 34.9 nA, vcm 1.1 nA; at ss 5.2 and 13.9 nA, vcm 2.5 nA. vdda rose because M6 now has 1.5 V across it, where it had 0.15 V. This departs from the plan, whose M7 gates sit at vssa: with M7 off, nothing but the switches to vcm can take what M6 leaks.
+The third is built (clkgen, int1 and int2, both integrators redrawn). With the blocks extracted and merged: vdda 193.0 nA cold and 193.7 nA after running at ff_hot, vcm 0.04 nA; at tt 32.1 and 34.9 nA, vcm 1.1 nA; at ss 5.2 and 13.9 nA, vcm 2.5 nA. vdda rose because M6 now has 1.5 V across it, where it had 0.15 V, which left 6 nA to the 200 nA row. refsw's NOR pull-ups (3/0.15 µm, one of them off with ph2db high) leaked 44 nA; at 0.25 µm long they give ff_hot 147.0 nA cold and 147.7 nA after running, and the plate settling at ss_hot moves from 13.2 to 13.5 ns. This departs from the plan, whose M7 gates sit at vssa: with M7 off, nothing but the switches to vcm can take what M6 leaks.
 
 **Clock generator and sequencer.** Icarus reported time reversal when ngspice stepped back 35 to 85 ps after a d_cosim event at 1 ps precision; the module now uses `timescale 1ns / 1ns`. The en-low current of the clock generator was 569 nA at ff_hot from 0.15 µm PFETs on outputs that sit low in power-down; every PFET is now 0.5 µm long (0.36 nA). The delays came out 1.5 times the table estimate, because the 0.42 µm NFETs carry less than the table device and the slow nodes carry about 12 fF more; `sizing/clkgen.py` now applies both.
 
