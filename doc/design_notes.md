@@ -105,7 +105,7 @@ The cost of a cycle on this machine: 61.5 s of CPU for the 40-cycle window of `m
 - the CMFB preset on in power-down as well, the outputs at vcm: 150 nA through vcm, all that M6 leaks.
 - ph1 and ph1d high, and the M7 gates joined to both outputs by two enb switches in place of the clamp to vssa: M7 sinks what M6 leaks, and the outputs sit at about 0.37 V, where every switch to vcm is firmly off. Clamps to vdda on the Miller nodes zp and zn, which reach the rest of the OTA only through M8 (off), make the state after running equal the cold one: without them it read 223 nA against 194 nA.
 
-The third is built (clkgen, int1 and int2, both integrators redrawn). With the blocks extracted and merged: vdda 193.0 nA cold and 193.7 nA after running at ff_hot, vcm 0.04 nA; at tt 32.1 and 34.9 nA, vcm 1.1 nA; at ss 5.2 and 13.9 nA, vcm 2.5 nA. vdda rose because M6 now has 1.5 V across it, where it had 0.15 V, which left 6 nA to the 200 nA row. refsw's NOR pull-ups (3/0.15 µm, one of them off with ph2db high) leaked 44 nA; at 0.25 µm long they give ff_hot 147.0 nA cold and 147.7 nA after running, and the plate settling at ss_hot moves from 13.2 to 13.5 ns. This departs from the plan, whose M7 gates sit at vssa: with M7 off, nothing but the switches to vcm can take what M6 leaks.
+The third is built (clkgen, int1 and int2, both integrators redrawn). With the blocks extracted and merged: vdda 193.0 nA cold and 193.7 nA after running at ff_hot, vcm 0.04 nA; at tt 32.1 and 34.9 nA, vcm 1.1 nA; at ss 5.2 and 13.9 nA, vcm 2.5 nA. vdda rose because M6 now has 1.5 V across it, where it had 0.15 V, which left 6 nA to the 200 nA row. refsw's NOR pull-ups (3/0.15 µm, one of them off with ph2db high) leaked 44 nA; at 0.25 µm long they give ff_hot 147.0 nA cold and 147.7 nA after running, and the plate settling at ss_hot moves from 13.2 to 13.5 ns. Still open: the comparator's SR latch has no defined level with en low. In one study deck at ff_hot the simulator held q and qb both at 0.73 V and drew 45.6 µA from vdda; the benches' runs resolved it every time. This departs from the plan, whose M7 gates sit at vssa: with M7 off, nothing but the switches to vcm can take what M6 leaks.
 
 **Clock generator and sequencer.** Icarus reported time reversal when ngspice stepped back 35 to 85 ps after a d_cosim event at 1 ps precision; the module now uses `timescale 1ns / 1ns`. The en-low current of the clock generator was 569 nA at ff_hot from 0.15 µm PFETs on outputs that sit low in power-down; every PFET is now 0.5 µm long (0.36 nA). The delays came out 1.5 times the table estimate, because the 0.42 µm NFETs carry less than the table device and the slow nodes carry about 12 fF more; `sizing/clkgen.py` now applies both.
 
