@@ -109,7 +109,7 @@ def simulate(folder, title, body):
     errors = [line for line in text.splitlines() if re.match(r"^\s*(error|fatal)", line, re.IGNORECASE)]
     if errors:
         raise WaveError(f"{folder.name}: {errors[0].strip()}")
-    print(f"model: {folder.name} ran in {time.monotonic() - started:.0f} s", flush=True)
+    print(f"ngspice: the {folder.name} deck ran in {time.monotonic() - started:.0f} s", flush=True)
 
 
 def ota_cells(header):
