@@ -73,6 +73,8 @@ A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This mac
 
 Counted from the last CI run (`.ci/run` on a clean clone with an empty HOME, this machine's 8 cores). It took 66 minutes of wall time and 179.6 CPU-minutes, against the plan's 80 minutes and 250 CPU-minutes with the signal path drawn; every configuration ended in SIGNOFF PASS. Count the next change against these lines.
 
+A second clean-clone run, of the final commit (the same circuits and benches, a log line changed), took 54 minutes and 155.3 CPU-minutes, every configuration SIGNOFF PASS, the sine record 53.7 minutes (3191 s of ngspice CPU): the same machine's speed varies by about a fifth between runs. The table holds the first, slower run.
+
 | Part | Wall time | Note |
 |---|---|---|
 | install, build, tests, extraction | about 1 minute | before any configuration starts |
