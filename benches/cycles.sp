@@ -13,7 +13,7 @@ ven en_source 0 pwl(0 0 2u 0 2.002u {vdd})
 
 .control
 set num_threads=1
-save clk valid dout xdut.phc xdut.v2p xdut.v2n xdut.bit xdut.xdac.on xdut.xdac.on_n xdut.xdac.cross xdut.xdac.cross_n
+save clk valid dout xdut.phc xdut.v2p xdut.v2n bit xdut.xdac.on xdut.xdac.on_n xdut.xdac.cross xdut.xdac.cross_n
 * Run 40 cycles from en
 tran 100n 158.25u 0 200n
 rusage all

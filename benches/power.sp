@@ -13,7 +13,7 @@ ven en_source 0 pwl(0 0 2u 0 2.002u {vdd})
 set num_threads=1
 * Save the supplies and what the decision check reads
 save valid vdda#branch vrefp#branch vrefn#branch vvcm#branch vdda refp_source refn_source vcm_source xdut.xdac.on xdut.xdac.on_n xdut.xdac.cross xdut.xdac.cross_n
-+ xdut.phc xdut.v2p xdut.v2n xdut.bit
++ xdut.phc xdut.v2p xdut.v2n bit
 * Stop a few cycles after the 64th cycle from valid
 tran 100n 380u 0 200n
 * Average over 64 cycles from valid
@@ -34,7 +34,6 @@ echo "refn_charge_fc = $&refn_fc"
 let phc = xdut.phc
 let v2p = xdut.v2p
 let v2n = xdut.v2n
-let bit = xdut.bit
 set wr_vecnames
 set wr_singlescale
 wrdata decisions.txt phc v2p v2n bit

@@ -10,14 +10,13 @@ ven en_source 0 pwl(0 0 2u 0 2.002u {vdd})
 .control
 set num_threads=1
 * Save the bitstream and what the decision check reads
-save clk valid dout xdut.phc xdut.v2p xdut.v2n xdut.bit xdut.xdac.on xdut.xdac.on_n xdut.xdac.cross xdut.xdac.cross_n
+save clk valid dout xdut.phc xdut.v2p xdut.v2n bit xdut.xdac.on xdut.xdac.on_n xdut.xdac.cross xdut.xdac.cross_n
 * Stop about 4 cycles after the 2048th bit from valid, which rises at 113 us at tt
 tran 100n 8.13m 0 200n
 rusage all
 let phc = xdut.phc
 let v2p = xdut.v2p
 let v2n = xdut.v2n
-let bit = xdut.bit
 set wr_vecnames
 set wr_singlescale
 wrdata sine.txt clk valid dout

@@ -1,5 +1,7 @@
 * Macro stimulus
 * Every bench that runs the whole macro includes this; the input, vcm and en sources are the bench's own.
+* The core is xdut itself, with the sequencer beside it, so a probe such as xdut.xdac.on reaches its
+* net both with the leaves extracted and in the core's flat extraction.
 .include design/iglarn.spice
 
 * Keep reltol at 1e-3 and trtol at the 1 that XSPICE sets
@@ -33,4 +35,6 @@ ren en_source en 1k
 rinp inp_source inp 1k
 rinn inn_source inn 1k
 
-xdut vdda vssa vddd vssd inp inn refp refn vcm clk en dout valid iglarn
+* Place the core and the sequencer
+xdut vdda vssa vddd vssd inp inn refp refn vcm clk en dout valid bit rst_in valid_in dout_in core
+xseq clk en bit rst_in valid_in dout_in seq

@@ -1,5 +1,6 @@
 * Wake-up sequencer, co-simulated
-.subckt seq clk en bit rst rstb valid dout vddd vssd
+* The RTL beside the core: bridges and d_cosim only. Its outputs enter the core's logic buffers.
+.subckt seq clk en bit rst_in valid_in dout_in
 
 * Bridge the inputs at half the logic rail
 abridge_in [clk en bit] [clk_digital en_digital bit_digital] seq_input
@@ -12,12 +13,7 @@ acosim [clk_digital en_digital bit_digital] [rst_digital valid_digital dout_digi
 .model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/seq.vvp"] delay=1e-10
 
 * Bridge the outputs onto the logic rail
-abridge_out [rst_digital valid_digital dout_digital] [rst_analog valid_analog dout_analog] seq_output
+abridge_out [rst_digital valid_digital dout_digital] [rst_in valid_in dout_in] seq_output
 .model seq_output dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1e-9 t_fall=1e-9
-
-* Buffer every output with transistors
-xrst rst_analog rst rstb vddd vssd seqbuf
-xvalid valid_analog valid valid_inverted vddd vssd seqbuf
-xdout dout_analog dout dout_inverted vddd vssd seqbuf
 
 .ends seq

@@ -185,7 +185,7 @@ def plot_step(folder, output):
 def plot_wakeup(folder, output):
     # Measure wake-up as wakeup.py does
     corner, title = describe_run(folder)
-    waves = read(folder / "wakeup.txt", ["en", "valid", "clk", "rst", "ph1", "o1p", "o1n", "o2p", "o2n", "bias"])
+    waves = read(folder / "wakeup.txt", ["en", "valid", "clk", "rst", "ph1", "o1p", "o1n", "o2p", "o2n", "bias", "gm_id"])
     rises, times, worst = wake_up(waves, say)
     figure_us = worst * 1e6 if worst != FAILED else FAILED
     check_reported(folder, "t_wake_us", figure_us)
@@ -202,25 +202,9 @@ def plot_wakeup(folder, output):
     logic_axis.set_yticks([1.5 * logic_swing * level + logic_swing / 2 for level in range(3)], ["valid", "rst", "en"])
     logic_axis.set_ylabel(f"Logic ({logic_swing:.1f} V)")
 
-    # Draw the bias current with its sign as the device reports it
-    bias = waves["bias"]
-    sign = -1.0 if np.median(bias) < 0 else 1.0
-    bias_axis.plot(time_us, sign * bias * 1e6, linewidth=0.8, color="tab:purple")
-    bias_axis.set_ylabel(("−" if sign < 0 else "") + "ota1 bias (µA)")
-
-    # Clip the start-up peak so that the final bias stays readable
-    final = abs(float(bias[-1])) * 1e6
-    peak = float(np.max(sign * bias)) * 1e6
-    if peak > 2 * final > 0:
-        bias_axis.set_ylim(-0.1 * final, 1.6 * final)
-        bias_axis.annotate(
-            f"start-up peak {peak:.1f} µA, off scale",
-            xy=(0.99, 0.9),
-            xycoords="axes fraction",
-            ha="right",
-            va="top",
-            fontsize=7,
-        )
+    # Draw the bias voltage on ib1
+    bias_axis.plot(time_us, waves["bias"], linewidth=0.8, color="tab:purple")
+    bias_axis.set_ylabel("ib1 (V)")
 
     # Draw both differential outputs
     for block, colour in ((1, "tab:blue"), (2, "tab:orange")):

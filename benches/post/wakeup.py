@@ -14,8 +14,15 @@ OUTPUT_BAND = 0.02
 FAILED = 1e3
 
 
-def last_cycle_outside(time, current, start, stop, band=BIAS_BAND):
-    """End of the last clock cycle whose average leaves band x the final cycle's average."""
+def bias_band(gm_id, band=BIAS_BAND):
+    """The bias current's band turned into volts on the bias diode's gate: band / (gm/ID)."""
+    if not np.isfinite(gm_id) or gm_id <= 0:
+        raise WaveError(f"bias diode gm/ID of {gm_id} 1/V")
+    return band / gm_id
+
+
+def last_cycle_outside(time, values, start, stop, band):
+    """End of the last clock cycle whose average leaves +-band (in the values' unit) of the final cycle's average."""
     bounds = start + CLOCK_PERIOD * np.arange(int((stop - start) / CLOCK_PERIOD) + 1)
     if bounds.size < 3:
         raise WaveError("window shorter than two cycles")
@@ -24,10 +31,9 @@ def last_cycle_outside(time, current, start, stop, band=BIAS_BAND):
         inside = (time >= low) & (time < high)
         if np.count_nonzero(inside) < 2:
             raise WaveError("a cycle holds fewer than two points")
-        averages.append(np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+        averages.append(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
     averages = np.array(averages)
-    final = averages[-1]
-    outside = np.nonzero(np.abs(averages - final) > band * abs(final))[0]
+    outside = np.nonzero(np.abs(averages - averages[-1]) > band)[0]
     return 0.0 if outside.size == 0 else bounds[outside[-1] + 1] - start
 
 
@@ -41,8 +47,9 @@ def last_sample_outside(sample_time, values, start, band):
     return sample_time[outside[-1] + 1] - start
 
 
-def wake_time(waves, start, stop, threshold):
-    """Latest of the four settling times after en rises at start; None where a check fails."""
+def wake_time(waves, start, stop, threshold, band):
+    """Latest of the four settling times after en rises at start; None where a check fails.
+    band: the bias's band in volts on ib1."""
     time = waves["time"]
     reasons = []
     falls = crossings(time, waves["rst"], threshold, rising=False)
@@ -50,7 +57,7 @@ def wake_time(waves, start, stop, threshold):
     if falls.size == 0:
         return None, ["rst never falls"]
     release = falls[0]
-    times = {"rst": release - start, "bias": last_cycle_outside(time, waves["bias"], start, stop)}
+    times = {"rst": release - start, "bias": last_cycle_outside(time, waves["bias"], start, stop, band)}
 
     # Sample common mode at the end of each phase 1
     ends = crossings(time, waves["ph1"], threshold, rising=False)
@@ -91,6 +98,8 @@ def wake_up(waves, say):
     falls = crossings(time, waves["en"], threshold, rising=False)
     if rises.size != 2 or falls.size != 1:
         raise WaveError("expected two rises and one fall of en")
+    band = bias_band(float(waves["gm_id"][-1]))
+    say(f"bias band on ib1: +-{band * 1e3:.2f} mV (gm/ID {waves['gm_id'][-1]:.2f} 1/V)")
     worst = 0.0
 
     # Check that the glitch drops valid
@@ -104,7 +113,7 @@ def wake_up(waves, say):
     # Time each wake-up in its window
     times = []
     for number, start in enumerate(rises, start=1):
-        value, notes = wake_time(waves, start, min(start + WINDOW, time[-1]), threshold)
+        value, notes = wake_time(waves, start, min(start + WINDOW, time[-1]), threshold, band)
         say(f"wake-up {number}: " + ", ".join(notes))
         times.append(value)
         worst = FAILED if value is None else max(worst, value)
@@ -113,7 +122,7 @@ def wake_up(waves, say):
 
 def main():
     folder = run_folder()
-    waves = read(folder / "wakeup.txt", ["en", "valid", "clk", "rst", "ph1", "o1p", "o1n", "o2p", "o2n", "bias"])
+    waves = read(folder / "wakeup.txt", ["en", "valid", "clk", "rst", "ph1", "o1p", "o1n", "o2p", "o2n", "bias", "gm_id"])
     _, _, worst = wake_up(waves, lambda text: print(text, flush=True))
     figure("t_wake_us", worst * 1e6 if worst != FAILED else FAILED)
 
