@@ -17,17 +17,18 @@ build/rtl/seq.vvp: rtl/seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s seq_cosim -o $@ $<
 
-# Draw every drawn block; the scripts are quick, so they always run
-DRAWN := int1 int2 comp refsw
+# Draw every drawn block, then the core from them, with its LEF; the scripts are quick, so they always run
+DRAWN := ibias int1 int2 comp refsw clkgen seqbuf
 
 layout: $(DRAWN:%=layout-%)
+	$(PYTHON) layout/core.py --out build/gds/core.gds --lef build/lef/core.lef
 
 $(DRAWN:%=layout-%): layout-%:
 	$(PYTHON) layout/$*.py --out build/gds/$*.gds
 
-# Plot each drawn block for the documents
+# Plot each drawn block and the core for the documents
 layout-plot: layout
-	for block in $(DRAWN); do $(PYTHON) layout/plot.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
+	for block in $(DRAWN) core; do $(PYTHON) layout/plot.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 tables:
 	$(PYTHON) sizing/characterize.py
@@ -38,12 +39,14 @@ sine: rtl extract
 	$(PYTHON) benches/post/plot_spectrum.py build/sine/spec/sine/$(CORNER) doc/spectrum_$(CORNER).png build/model/spec/model/$(CORNER)
 
 # Extract each drawn block through its own configuration, whose netlist is Magic's, and merge its
-# identical parallel transistors for signoff/iglarn.toml's benches
+# identical parallel transistors for signoff/iglarn.toml's benches; then the core, flat, into
+# build/extracted/core.spice
 extract: layout
 	for block in $(DRAWN); do \
 	  signoff extract signoff/$$block.toml $$block && \
 	  $(PYTHON) layout/merge.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
 	done
+	signoff extract signoff/core.toml core
 
 # Run the measurement tests, then every configuration in signoff/ whole
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))

@@ -7,6 +7,7 @@
 * In simulation every separate edge costs time points, so the outputs switch in three groups a clock
 * edge: the old phase falls, its delayed phase falls, the new phase rises. On the clock's rising edge
 * the comparator's pulse adds a fourth, 4 ns after ph2d falls.
+* One instance is one drawn transistor, as layout/clkgen.py draws it.
 
 * Invert en
 xm1 enb en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -67,8 +68,11 @@ xm34 late2 ph2b vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * Drive ph2db = nor(start2, late2), falling with ph2b, and ph2d
 xm35 ph2db start2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm36 ph2db late2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xm37 stack2d late2 vdda vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xm38 ph2db start2 stack2d vdda sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Each 10/0.5 PFET of the stack is two 5 um units, so the PFET row stays 5 um tall
+xm37a stack2d late2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ series pair, 10 um for ph2db's 2 ns rise
+xm37b stack2d late2 vdda vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm38a ph2db start2 stack2d vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xm38b ph2db start2 stack2d vdda sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm39 ph2d ph2db vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xm40 ph2d ph2db vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -91,10 +95,4 @@ xm46 phc phc_end vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 xm47 stackc phc_end vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm48 phc ph2d stackc vdda sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Estimated wire loads
-cw_start1b start1b vssa 3f
-cw_start2 start2 vssa 3f
-cw_busy1 busy1 vssa 5f
-cw_phc_end phc_end vssa 2f
-cw_free1 free1 vssa 5f
 .ends clkgen

@@ -25,9 +25,9 @@ set_input_delay -clock clk -min 0.0 [get_ports bit_in]
 set_max_delay [expr {$period / 2}] -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
 
-# Load outputs with a seqbuf inverter
-# Its gates (nfet 0.42/0.15, pfet 1/0.15) are about 3 fF; 5 fF allows for wire.
-set_load 0.005 [get_ports {rst valid dout}]
+# Load outputs with a seqbuf inverter in the core
+# Its gates (nfet 0.42/0.15, pfet 3/0.35) are about 11 fF; 15 fF allows for the wire to the core's pin.
+set_load 0.015 [get_ports {rst valid dout}]
 
 # Budget outputs to the next rising edge
 set_output_delay -clock clk -max 200.0 [get_ports {rst valid dout}]

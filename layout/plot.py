@@ -1,4 +1,4 @@
-"""Layout plot: a PNG of the drawn layers of one block's GDS
+"""Layout plot: a PNG of the drawn layers of one block's GDS, or of the core with its blocks and pins named
 
     python3 layout/plot.py build/gds/BLOCK.gds doc/BLOCK_layout.png [--window x0 y0 x1 y1]
 """
@@ -24,7 +24,9 @@ STYLE = [
     ((70, 20), "met3", "#00acc1"),
     ((89, 44), "capm", "#5d4037"),
     ((71, 20), "met4", "#3949ab"),
+    ((72, 20), "met5", "#90a4ae"),
 ]
+PIN_LABELS = (72, 5)
 
 
 def main():
@@ -47,6 +49,14 @@ def main():
         if shapes:
             axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none",
                                                alpha=0.55, label=name))
+    # Name each placed block and each pin on metal 5
+    for reference in cell.references:
+        (left, bottom), (right, top) = reference.bounding_box()
+        axes.text((left + right) / 2, top + 2, reference.cell.name, ha="center", va="bottom", fontsize=7)
+    for label in cell.labels:
+        if (label.layer, label.texttype) == PIN_LABELS:
+            axes.text(label.origin[0], label.origin[1], label.text, rotation=90, ha="center", va="bottom",
+                      fontsize=4)
     axes.set_xlim(x0, x1)
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from wakeup import CLOCK_PERIOD, bias_band, last_cycle_outside, last_sample_outside, wake_time
+from wakeup import CLOCK_PERIOD, bias_band, last_cycle_outside, last_sample_outside, wake_time, wake_up
 from waves import WaveError
 
 
@@ -90,3 +90,33 @@ def test_missing_release_fails():
     waves, start, stop = macro(release_cycle=40, held_differential=0.0)
     value, notes = wake_time(waves, start, stop, 0.9, BAND)
     assert value is None and notes == ["rst never falls"]
+
+
+def enable_record(rises, falls, start=2e-6, cycles=25, vdd=1.8):
+    """A macro record with en rising at rises and falling at falls, all else settled at once."""
+    waves, _, _ = macro(release_cycle=10.25, held_differential=0.0, start=start, cycles=cycles, vdd=vdd)
+    time = waves["time"]
+    en = np.zeros(time.size)
+    for edge in sorted([(t, vdd) for t in rises] + [(t, 0.0) for t in falls]):
+        en = np.where(time >= edge[0], edge[1], en)
+    waves.update(en=en, clk=np.full(time.size, vdd), valid=np.zeros(time.size), gm_id=np.full(time.size, 20.0))
+    return waves
+
+
+def test_single_wake_up_is_timed_without_a_glitch():
+    waves = enable_record(rises=[2e-6], falls=[])
+    rises, times, worst = wake_up(waves, lambda text: None, glitch=False)
+    assert rises.size == 1
+    assert worst == pytest.approx(10.25 * CLOCK_PERIOD, rel=1e-3)
+
+
+def test_single_wake_up_refuses_a_record_with_a_glitch():
+    waves = enable_record(rises=[2e-6, 60e-6], falls=[50e-6])
+    with pytest.raises(WaveError):
+        wake_up(waves, lambda text: None, glitch=False)
+
+
+def test_glitch_record_refuses_a_single_wake_up():
+    waves = enable_record(rises=[2e-6], falls=[])
+    with pytest.raises(WaveError):
+        wake_up(waves, lambda text: None)

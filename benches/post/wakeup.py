@@ -1,9 +1,11 @@
 """Wake-up time from enable"""
 
+import argparse
 import sys
 
 import numpy as np
 
+from decisions import report as decisions_report
 from overlap import report as overlap_report
 from waves import WaveError, crossings, figure, read, run_folder
 
@@ -90,23 +92,26 @@ def wake_time(waves, start, stop, threshold, band):
     return max(times.values()), [f"{name} {value * 1e6:.2f} us" for name, value in times.items()]
 
 
-def wake_up(waves, say):
-    """en rises, each wake-up's time (None where a check fails) and the worst, or FAILED."""
+def wake_up(waves, say, glitch=True):
+    """en rises, each wake-up's time (None where a check fails) and the worst, or FAILED.
+    glitch: the record holds the en glitch and a second wake-up; else one wake-up alone."""
     time = waves["time"]
     threshold = 0.5 * float(waves["clk"].max())
     rises = crossings(time, waves["en"], threshold, rising=True)
     falls = crossings(time, waves["en"], threshold, rising=False)
-    if rises.size != 2 or falls.size != 1:
+    if glitch and (rises.size != 2 or falls.size != 1):
         raise WaveError("expected two rises and one fall of en")
+    if not glitch and (rises.size != 1 or falls.size != 0):
+        raise WaveError("expected one rise of en and no fall")
     band = bias_band(float(waves["gm_id"][-1]))
     say(f"bias band on ib1: +-{band * 1e3:.2f} mV (gm/ID {waves['gm_id'][-1]:.2f} 1/V)")
     worst = 0.0
 
     # Check that the glitch drops valid
-    if np.interp(falls[0] - 1e-9, time, waves["valid"]) < threshold:
+    if glitch and np.interp(falls[0] - 1e-9, time, waves["valid"]) < threshold:
         say("valid was not high before the glitch")
         worst = FAILED
-    if np.interp(rises[1] - 1e-9, time, waves["valid"]) > threshold:
+    if glitch and np.interp(rises[1] - 1e-9, time, waves["valid"]) > threshold:
         say("valid stayed high through the en glitch")
         worst = FAILED
 
@@ -121,13 +126,19 @@ def wake_up(waves, say):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--single", action="store_true",
+                        help="one wake-up without the glitch, and the decisions of the cycles after it")
+    args = parser.parse_args()
     folder = run_folder()
     waves = read(folder / "wakeup.txt", ["en", "valid", "clk", "rst", "ph1", "o1p", "o1n", "o2p", "o2n", "bias", "gm_id"])
-    _, _, worst = wake_up(waves, lambda text: print(text, flush=True))
+    _, _, worst = wake_up(waves, lambda text: print(text, flush=True), glitch=not args.single)
     figure("t_wake_us", worst * 1e6 if worst != FAILED else FAILED)
 
-    # Check the DAC switches of the run
+    # Check the DAC switches of the run, and the decisions after a single wake-up
     overlap_report(folder)
+    if args.single:
+        decisions_report(folder)
 
 if __name__ == "__main__":
     try:

@@ -94,6 +94,10 @@ The cost of a cycle on this machine: 61.5 s of CPU for the 40-cycle window of `m
 
 **The startup figure was computed in the deck.** Its last-entry search was written in ngspice's control language, where no test could reach it. The deck now writes both runs' ib1 currents and `benches/post/startup.py` finds the band, the last entry and the failures, with tests in `tests/test_startup.py`.
 
+**The wake-up bench read the bias inside ibias.** Its bias figure was the current of ibias's output device to ota1, a probe that a drawn ibias voids. It now reads v(ib1), the net between ibias and int1, averaged over each clock cycle, with the ±5% band in current turned into volts through the gm/ID of a copy of ota1's bias diode at 0.4 µA in the bench: ±2.90 mV at tt, ±3.17 mV at ff_hot. At tt with the leaves extracted the bias settles 3.91 µs after en, as before, and the wake-up figure is unchanged at 33.3 µs.
+
+**The core's wake-up row needed a bench of its own length.** The wakeup deck runs 219.5 µs (a wake-up, the glitch after valid and a second wake-up): 2 minutes 15 s at tt on the core's flat extraction, against the minute a corner that a drawn block's row may take. The core runs benches/wakeup_core.sp instead, the same stimulus and probes for one wake-up and the first running cycles, to 56 µs: 45 s at ff_hot beside other runs. Its post script checks those cycles' decisions as well.
+
 ## Blocks
 
 **Bias reference.** An ammeter current rang by ±30 nA under trapezoidal integration, so the startup bench uses gear. The start-up pull-up, 8 series devices at first, was stronger than the tables predicted for 0.42 µm devices, and the kick node stayed up; 13 devices put the threshold at 0.3 to 0.45 of the final current. A single L 8 output device moved 11% between 0.15 V and 1.2 V, so every NMOS output is a self-cascode unit (2.1 to 2.3%). A band centred on a dead reference run would pass a dead ramp, so the reference run must exceed 50 nA.
@@ -134,6 +138,18 @@ The third is built (clkgen, int1 and int2, both integrators redrawn). With the b
 **A 4 ns comparator pulse left 0.7 ns of margin at ss_cold.** At 1 mV the StrongARM regenerates 3.3 ns after phc rises at ss_cold, and the pulse from a 0.42/2 PFET lasted 4.1 ns there; at 0.2 mV the decision came after the reset and the bit never changed. The delay device is now 0.42/4: the pulse lasts 5.6 ns (ff_hot) to 10.0 ns (ss_hot), still well inside the 15.9 to 34 ns from the fall of ph2d to the rise of ph1, and 61 cycles of the density deck at tt and at ss_hot decided every bit right.
 
 **refsw's plate lines met at the axis, and on coupled to cross.** The d2p and d2n lines first shared one track and ended 0.1 µm apart; the halves now sit 1.2 µm apart. on and cross, which switch against each other, coupled 8.35 fF through risers side by side up the cell; the vssa and ph2db risers now sit on the axis with on and cross mirrored outside them, and other nets run between them in the channels: 2.4 fF.
+
+**ibias's resistor had no drawn cell to copy.** The kit's drawn library for sky130A holds no res_high_po cell, so the segment was drawn from Magic's own generator in the kit's scripts: poly, 66/13 over the body, RPM 86/20, psdm, npc, and a 0.19 × 2.0 µm contact in each 2.08 µm head. Magic names the 0.35 µm body res_high_po_0p35, which the kit's models define as res_high_po at w 0.35 (17.88 kΩ at tt), and LVS matches it. The first dummy segments left LVS three nets too many and an m1.2 error: their metal-1 run to the ring started 0.03 µm outside the head's metal 1. It now starts inside the head.
+
+**ibias's top devices broke the latch-up rule.** The middle of each 20 µm top device of the NMOS stacks lay more than 15 µm from a p tap (LU.2). P-tap strips now cross the NMOS ring above the bottom and the top stack rows. On the extraction, start-up after en at tt takes 3.46 µs against 2.47 µs on the schematic: ibias's wiring adds 918 fF.
+
+**clkgen's signal tracks came too close to the MIM plates.** Both checks (KLayout m3.3cd, Magic met3.3c/3.3d) found a track 0.36 µm from a bottom plate wider than 3 µm, which needs 0.4 µm: the plates join vssa's track in the lowest channel and so count as wide metal 3. vssa is now the lowest track there, with an empty slot above it.
+
+**clkgen's gaps move with its wiring.** Spreading the pads over the drivers (5.9 µm pitch) lengthened ph2d's wire to the phc and free1 logic on the axis, and at ff_hot the gap from phc falling to ph1 rising fell from 14.6 to 12.7 ns; the pads went back to a 3.6 µm pitch near the axis. Packing the channels (67 to 50 µm of height) moved the same gap from 15.2 to 14.6 ns. The phase_gap row is therefore judged on the extraction. The extracted gap at ff_hot, 14.6 ns, is below the plan's 16 ns before ph1 and above the row's 10 ns.
+
+**seqbuf needed its own device reader.** drawing.read_devices refuses an NMOS body other than vssa and a PMOS body other than vdda, and seqbuf sits on vddd and vssd; layout/seqbuf.py reads its four devices itself. Its cell carries 81/53 over its whole area, so that Magic gives the substrate under its NMOS to vssd in every copy. The marker moves only the NMOS bodies: the wells' and wires' capacitance still goes to Magic's global substrate, which is vssa's in the core, and the KLayout deck has no rule on the layer.
+
+**The core found no room for a via stack on int1's ports.** core.py first took the narrowest metal 3 under each port label, which was a via landing, and then found int1's OTA tracks crossed by metal-4 risers about every micrometre, with no 2 µm gap for a metal-4 pad. It now takes the widest metal 3 under the label and, where the track has no room, extends the track on metal 3 to the nearest free metal-5 column, as far as the next shape of another net allows. The first DRC found two via3 errors: a via at a track's very end stuck out of it (via3.4), and a pad beside one of comp's own risers put two vias side by side (via3.1). Every landing now gets its own metal 3 under the via, and no pad comes within 0.3 µm of a block's metal 4.
 
 ## Model
 
