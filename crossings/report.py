@@ -22,14 +22,18 @@ DOCUMENT = Path("doc/crossings.md")
 CROSSINGS = ["ff_1v7_hot", "ss_1v9_cold", "tt_passives_low", "tt_passives_high"]
 
 # Each block's shortest bench that gives a row at the crossing's own supply and temperature, with its
-# configuration. comp and refsw run their own benches on their drawn blocks; density runs the whole
-# macro for the longest record that a corner judges, with the model's agreement.
+# configuration. comp, refsw, clkgen and seqbuf run their own benches on their drawn blocks, and the
+# core its wake-up on one flat extraction; density runs the whole macro for the longest record that
+# a corner judges, with the model's agreement.
 BENCHES = [
     ("crossings/iglarn.toml", "startup", "ibias"),
     ("crossings/iglarn.toml", "step", "int1"),
     ("crossings/iglarn.toml", "loopgain", "int2"),
     ("crossings/comp.toml", "comp", "comp (drawn)"),
     ("crossings/refsw.toml", "refsw", "refsw (drawn)"),
+    ("crossings/clkgen.toml", "clkgen", "clkgen (drawn)"),
+    ("crossings/seqbuf.toml", "seqbuf", "seqbuf (drawn)"),
+    ("crossings/core.toml", "wakeup", "core (one flat extraction)"),
     ("crossings/iglarn.toml", "wakeup", "whole macro"),
     ("crossings/iglarn.toml", "density", "whole macro"),
 ]
@@ -161,12 +165,13 @@ def write_document(results, corners, names, wall_seconds):
         "corners as closed, each block's shortest bench and the macro's density record run once, outside CI, "
         "at the crossings that the specification's ranges allow: fast devices at the low supply, slow devices "
         "at the high supply and in the cold, and typical devices with both passive extremes. The "
-        "configurations are crossings/iglarn.toml, crossings/comp.toml and crossings/refsw.toml: the same "
+        "configurations are crossings/iglarn.toml and one for each drawn block with a row of its own and the core: the same "
         "library, benches and rows as their namesakes in signoff/, with the corners of crossings/corners.toml "
         "added. Each status is signoff's, from `signoff sim` at that corner, without mismatch samples.",
         "",
-        "The loopgain bench gives int1's margins (pm1 rows) as well as int2's. comp and refsw run their own "
-        "benches on their drawn blocks. wakeup and density run the whole macro: wakeup is its shortest bench "
+        "The loopgain bench gives int1's margins (pm1 rows) as well as int2's. comp, refsw, clkgen and seqbuf run "
+        "their own benches on their drawn blocks, and the core its single wake-up on one flat extraction. wakeup and "
+        "density run the whole macro: wakeup is its shortest bench "
         "whose row applies at the crossing's own supply and temperature, and density its 231-cycle record "
         "with the decision, latch and DAC-overlap checks and the model's agreement.",
         "",

@@ -227,18 +227,18 @@ Review of the finished specification
    * - 30
      - A fault in a drawn block's schematic no longer reaches the extraction that the benches simulate.
      - blocking
-     - cs2b_sides_halved patches design/int2.spice, from which layout/int2.py draws Cs2b, and rebuilds with make layout. kick_on_enable_bar moves likewise when ibias is drawn.
-     - the faults themselves (sndr catches cs2b_sides_halved with int2 drawn)
+     - cs2b_sides_halved patches design/int2.spice, from which layout/int2.py draws Cs2b, and kick_on_enable_bar patches design/ibias.spice, from which layout/ibias.py draws; both rebuild the layouts and the merged extractions with make layout extract.
+     - the faults themselves (sndr catches cs2b_sides_halved with int2 drawn, startup catches kick_on_enable_bar with ibias drawn)
    * - 31
      - The wake-up bench reads the bias through a device probe inside ibias, which a drawn ibias voids.
      - blocking
-     - Not yet taken: the bias moves to v(ib1) or the cycle-averaged vdda current before ibias is drawn.
-     - wake_up; listed in signoff/pending with ibias's layout
+     - The wake-up bench reads v(ib1), the net between ibias and int1, averaged over each cycle, with the ±5% band in current turned into volts through the gm/ID of a copy of ota1's bias diode at 0.4 µA in the bench.
+     - wake_up on the extracted leaves; wake_up_drawn on the core's flat extraction (``tests/test_wakeup.py``)
    * - 32
      - The core cannot pass LVS as planned: vssa and vssd share the substrate, and the top holds XSPICE elements and ideal wire loads.
      - blocking
-     - Not yet taken: design/core.spice without XSPICE or ideal elements, and one ground or layer 81/53, when the core is drawn.
-     - lvs of the core; listed in signoff/pending
+     - design/core.spice holds every analog block and the logic buffers with no XSPICE or ideal element, and design/seq.spice only the bridges and d_cosim. seqbuf's cell carries 81/53 over its area, so vssd keeps its own net in every copy, and the core keeps parasitics "c".
+     - lvs of the core (signoff/core.toml); the fault core_v1_crossed, which lvs catches
    * - 33
      - The CPU budget did not close with every block drawn, because the model's fault reran four transistor records.
      - blocking
@@ -295,8 +295,8 @@ Review of the drawn signal path
    * - 41
      - With iglarn.spice as the core plus the sequencer, the wake-up deck's probes of the DAC gates would not reach their nets in the core's flat extraction.
      - blocking
-     - Not yet taken: the benches place the core as xdut with the sequencer beside it when the core is assembled.
-     - wake_up_drawn, when the core is drawn; listed in signoff/pending
+     - benches/stimulus.spice places the core itself as xdut and the sequencer beside it, so one stimulus serves signoff/iglarn.toml, where the leaves are extracted, and signoff/core.toml, where the core is one flat extraction. The core's wake-up deck runs one wake-up and its first running cycles, so that its row takes under a minute a corner.
+     - wake_up_drawn, decisions_wake_up_drawn and latch_wake_up_drawn on the core's flat extraction
    * - 42
      - powerdown_vddd counts seqbuf alone: the co-simulated sequencer has no leakage.
      - minor

@@ -4,7 +4,8 @@ Drawing is the top cell, with its routing shapes recorded by net for the spacing
 Mos, Row and Ring are the single-finger transistors, their rows and the tap rings; Array, Column and
 the capacitor helpers draw unit MIM arrays and single MIMs; wire rings, stacks and routes an
 integrator's rows under its capacitors. layout/int1.py and layout/int2.py draw with all of it,
-layout/comp.py and layout/refsw.py with the devices, rings, stubs and via3 rows.
+layout/comp.py, refsw.py, ibias.py, clkgen.py and seqbuf.py with the devices, rings, stubs and via3
+rows, and layout/core.py with the Drawing and a Ring.
 """
 
 import re
@@ -103,8 +104,9 @@ def read_ota(path, name):
     }
 
 
-def read_devices(path, cell):
-    """Each transistor of a cell by instance: (drain, gate, source, kind, threshold, w, l)"""
+def read_devices(path, cell, rails=("vssa", "vdda")):
+    """Each transistor of a cell by instance: (drain, gate, source, kind, threshold, w, l).
+    rails: the nets that the NMOS and PMOS bodies must be on, which the cell's rings tie"""
     text = path.read_text()
     body = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.S | re.M).group(0)
     devices = {}
@@ -112,7 +114,7 @@ def read_devices(path, cell):
             r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+w=([\d.]+)\s+l=([\d.]+)",
             body, re.M):
         kind = "n" if model.startswith("nfet") else "p"
-        if body_net != ("vssa" if kind == "n" else "vdda"):
+        if body_net != (rails[0] if kind == "n" else rails[1]):
             sys.exit(f"{cell}.py: {name}'s body is {body_net}; the layout ties it to its ring")
         threshold = "lvt" if model.endswith("_lvt") else "std"
         devices[name] = (drain, gate, source, kind, threshold, float(width), float(length))

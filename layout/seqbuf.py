@@ -17,12 +17,9 @@ vssa's in the core; keep parasitics "c", since the mark isolates nothing in sili
 """
 
 import argparse
-import re
 import sys
 
-import gdstk
-
-from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, snap, stack, stub,
+from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack, stub,
                      track_order, via3_row, write)
 
 SCHEMATIC = ROOT / "design" / "seqbuf.spice"
@@ -33,28 +30,10 @@ PAD_PITCH = 3.4        # pad centres
 PAD_CLEAR = 1.0        # metal 4 to any pad
 STRAP = 0.6            # metal 3 from a riser's top to its pad
 TRACK_GAP = 0.36       # metal 3 rule plus 0.06 um
-SUBSTRATE_MARK = (81, 53)
 
 # Rows by instance: "ds" puts the drain on the left, "sd" the source
 ROW_N = ["xm1 sd", "xm3 sd"]
 ROW_P = ["xm2 sd", "xm4 sd"]
-
-
-def read_devices(path, cell):
-    """Each transistor of a cell by instance: (drain, gate, source, kind, threshold, w, l)"""
-    text = path.read_text()
-    body = re.search(rf"^\.subckt {cell} .*?^\.ends", text, re.S | re.M).group(0)
-    devices = {}
-    for name, drain, gate, source, body_net, model, width, length in re.findall(
-            r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w+)\s+w=([\d.]+)\s+l=([\d.]+)",
-            body, re.M):
-        kind = "n" if model.startswith("nfet") else "p"
-        # Tie bodies to the logic rails, not the analog ones of drawing.read_devices
-        if body_net != ("vssd" if kind == "n" else "vddd"):
-            sys.exit(f"seqbuf.py: {name}'s body is {body_net}; the layout ties it to its ring")
-        threshold = "lvt" if model.endswith("_lvt") else "std"
-        devices[name] = (drain, gate, source, kind, threshold, float(width), float(length))
-    return devices
 
 
 def make_row(devices, entries, placed, flip):
@@ -82,7 +61,7 @@ def align(upper, lower):
 
 
 def build():
-    devices = read_devices(SCHEMATIC, "seqbuf")
+    devices = read_devices(SCHEMATIC, "seqbuf", rails=("vssd", "vddd"))
     placed = set()
     row_n = make_row(devices, ROW_N, placed, flip=False)
     row_p = make_row(devices, ROW_P, placed, flip=True)
@@ -168,7 +147,7 @@ def build():
 
     # Mark the whole cell as the logic's own substrate
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    drawing.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=SUBSTRATE_MARK[0], datatype=SUBSTRATE_MARK[1]))
+    drawing.box("substrate_mark", x0, y0, x1, y1)
     print(f"seqbuf.py: {len(devices)} devices in 2 rows, {count} pads, 81/53 over the cell", flush=True)
     return drawing
 

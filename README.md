@@ -2,7 +2,7 @@
 
 Iglarn is a second-order switched-capacitor delta-sigma modulator hard macro on SKY130 (sky130A, 1.8 V devices) for a power-management chip. It samples a ±0.8 V differential input at 256 kHz and gives a bitstream for a 1 kHz band (OSR 128), aiming at 70 dB SNDR on about 15 µW, with power-down and a defined wake-up. Its two-stage Miller OTAs carry a replica-biased triode PMOS nulling resistor that tracks the second stage's transconductance, so that the Miller zero stays on the output pole over process, supply, temperature and both clock phases.
 
-Every block is transistors of the kit. The signal path is drawn: both integrators, the comparator and the DAC switches each have a gdstk script, and every bench simulates their extractions; the bias reference, the clock generator and the sequencer's buffers are still schematics. A Python model of the loop (model/) carries SNDR over 2^16 samples to every corner, on parameters that its bench measures from the OTAs and the netlist at that corner, and is checked against the transistors' ones density. The wake-up sequencer has a self-checking Icarus bench, a reset test, and a flow through the stock OpenROAD flow for sky130hd. `signoff/pending` lists what is still open, with its reason: the sine run's run time, the blocks not drawn yet and the core, and the power aim of 15 µW.
+Every block is transistors of the kit, and every block is drawn by a gdstk script of its own. layout/core.py places them and wires them into the analog core, the hard macro that a chip places, with its pins on metal 5 at its bottom edge and a LEF abstract; the wake-up sequencer stays a soft block, RTL with its flow script, placed beside the core. Every bench simulates Magic's extractions: the macro's benches each block's, and the core's wake-up the core's one flat extraction. A Python model of the loop (model/) carries SNDR over 2^16 samples to every corner, on parameters that its bench measures from the OTAs and the netlist at that corner, and is checked against the transistors' ones density. The wake-up sequencer has a self-checking Icarus bench, a reset test, and a flow through the stock OpenROAD flow for sky130hd. `signoff/pending` lists what is still open, with its reason: the sine run's run time and the power aim of 15 µW.
 
 ## Design
 
@@ -15,17 +15,18 @@ Every block is transistors of the kit. The signal path is drawn: both integrator
 
 | Block | File | What it is |
 |---|---|---|
-| ibias | design/ibias.spice | Beta-multiplier reference, level-sensitive start-up, power-down clamps |
+| ibias | design/ibias.spice, layout/ibias.py | Beta-multiplier reference, level-sensitive start-up, power-down clamps; drawn |
 | int1 | design/int1.spice, layout/int1.py | ota1 with its Rz replica, Cs1 and Ci1 as 0.5 pF unit MIMs, switches, SC CMFB, ph1 load equaliser; drawn |
 | int2 | design/int2.spice, layout/int2.py | ota2 with its Rz replica, Cs2a, Cs2b and Ci2 as 0.25 pF unit MIMs, switches, SC CMFB, ph1 load equaliser; drawn |
 | comp | design/comp.spice, layout/comp.py | StrongARM comparator with an SR latch; drawn |
 | refsw | design/refsw.spice, layout/refsw.py | 1-bit DAC switches for both integrators, break-before-make; drawn |
-| clkgen | design/clkgen.spice | Non-overlapping two-phase clock with delayed phases, the comparator pulse after ph2d, en gating |
+| clkgen | design/clkgen.spice, layout/clkgen.py | Non-overlapping two-phase clock with delayed phases, the comparator pulse after ph2d, en gating; drawn |
 | seq | rtl/seq.sv, design/seq.spice | Wake-up sequencer, co-simulated on Icarus through ngspice's d_cosim |
-| seqbuf | design/seqbuf.spice | Inverter pairs on vddd from the sequencer to the analog blocks |
-| iglarn | design/iglarn.spice | The macro's top |
+| seqbuf | design/seqbuf.spice, layout/seqbuf.py | Inverter pair on vddd from the sequencer to the analog blocks, three copies; drawn |
+| core | design/core.spice, layout/core.py | The analog core: every block above but seq, placed and wired, with its pins and LEF |
+| iglarn | design/iglarn.spice | The core and the co-simulated sequencer, as the benches place them |
 
-The pins, operating rules and all measured figures are in the [datasheet](doc/datasheet.md). Design failures met on the way are in [design notes](doc/design_notes.md), the reviews in [design review](doc/design_review.rst), and the runs at the crossings of the specification's ranges in [crossings](doc/crossings.md).
+The core's pins, how a chip places the core and the sequencer, the operating rules and all measured figures are in the [datasheet](doc/datasheet.md). Design failures met on the way are in [design notes](doc/design_notes.md), the reviews in [design review](doc/design_review.rst), and the runs at the crossings of the specification's ranges in [crossings](doc/crossings.md).
 
 ## Results
 
@@ -66,10 +67,10 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer and the drawn blocks' layouts, runs the sine bench (65 minutes in the last CI run) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
-| `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, int1.toml, int2.toml, comp.toml, refsw.toml) with signoff's default cores, the block configurations beside iglarn.toml at nice 10; it prints each verdict again with its configuration's wall time |
-| `make layout` | Draws int1, int2, comp and refsw into build/gds/; `make layout-int2` draws one; `make layout-plot` also plots each to doc/BLOCK_layout.png |
-| `make extract` | Extracts each drawn block with `signoff extract` into build/extracted/, and merges its identical parallel transistors into build/merged/, the netlists that iglarn.toml's benches simulate |
+| `make` | Builds the sequencer, the layouts and their extractions, runs the sine bench (65 minutes in the last CI run) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
+| `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, core.toml and one a block) with signoff's default cores, the block configurations beside iglarn.toml at nice 10; it prints each verdict again with its configuration's wall time |
+| `make layout` | Draws every block into build/gds/, then the core (build/gds/core.gds) and its LEF (build/lef/core.lef); `make layout-int2` draws one block; `make layout-plot` also plots each block and the core to doc/BLOCK_layout.png |
+| `make extract` | Extracts each drawn block with `signoff extract` into build/extracted/ and merges its identical parallel transistors into build/merged/, the netlists that iglarn.toml's benches simulate; then extracts the core, flat, into build/extracted/core.spice |
 | `make cycles` | Runs the density deck's first 40 cycles from en at tt alone, outside CI, and prints ngspice's CPU and time-point counts: the cost of a cycle |
 | `make crossings` | Runs each block's shortest bench once at the crossing corners, outside CI, and writes doc/crossings.md |
 | `make logic` | Runs the sequencer's self-checking Icarus bench and its reset test |
@@ -87,14 +88,14 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 
 | Folder | Contents |
 |---|---|
-| design/ | One subcircuit a file, and iglarn.spice, the top |
-| layout/ | One gdstk script a drawn block, drawing.py with the drawing classes and helpers that they share, merge.py for the extractions, and the plot script |
+| design/ | One subcircuit a file, core.spice, the analog core, and iglarn.spice, the core and the sequencer |
+| layout/ | One gdstk script a block, core.py, which places and wires them and writes the LEF, drawing.py with the drawing classes and helpers that they share, merge.py for the extractions, and the plot script |
 | rtl/ | seq.sv, the wake-up sequencer, its Icarus benches and their runner |
 | flow/ | The sequencer's flow configuration, constraints and script for the stock OpenROAD flow |
 | model/ | The Python model of the loop |
 | sizing/ | gm/ID tables from the kit's devices, and the scripts that size each block from them |
 | benches/ | ngspice decks, one a bench; post/ holds the measurement scripts |
-| signoff/ | iglarn.toml, one configuration a drawn block, the copied limits and the pending list |
-| crossings/ | The crossing configuration, kept out of CI, and its report script |
+| signoff/ | iglarn.toml, one configuration a drawn block, core.toml, the copied limits and the pending list |
+| crossings/ | The crossing configurations, kept out of CI, and their report script |
 | tests/ | Tests of the measurement code; cases/ holds their inputs, faults/ the planted faults |
 | doc/ | Datasheet, design review, design notes, crossings and plots |

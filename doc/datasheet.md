@@ -4,21 +4,55 @@ Iglarn is a fully differential, second-order, single-bit switched-capacitor delt
 
 Each OTA is a two-stage Miller amplifier whose nulling resistor is a PMOS in triode (M8), biased from a replica of the second stage (M10, M11), so that Rz follows 1/gm6 over the corners. A MIM capacitor switched onto each integrator output in ph1 makes the OTA's load equal in both phases, so the zero sits on the output pole in both: zero over pole stays within 0.91 to 1.13 for ota1 and 0.95 to 1.17 for ota2 at every corner and in both phases.
 
-The signal path is drawn (`make layout`): both integrators, the comparator and the DAC switches. Every transistor figure below comes from ngspice runs in which these four blocks are Magic's extractions of their layouts and the bias reference, the clock generator and the sequencer's buffers are schematics, except the figures read inside an OTA, which come from decks that place the OTA from its own schematic file. SNDR comes from the Python model (model/), whose parameters the model bench measures at each corner. ngspice's devices are silent in transient, so the transistors' sine figure is signal to quantization and distortion, and every noise figure, the model's included, is an estimate from .noise.
+Every block is drawn, and the analog core is one hard macro that your chip places: both integrators, the comparator, the DAC switches, the bias reference, the clock generator and the three logic buffers, in a vssa ring, with its pins on metal 5 at its bottom edge and a LEF abstract. The wake-up sequencer stays a soft block: you take its RTL through your flow and place it beside the core. Every transistor figure below comes from ngspice runs on Magic's extractions: signoff/iglarn.toml simulates each block's extraction with its identical parallel transistors merged, and signoff/core.toml the core's one flat extraction, wiring between the blocks included. Figures read inside an OTA come from decks that place the OTA from its own schematic file. SNDR comes from the Python model (model/), whose parameters the model bench measures at each corner. ngspice's devices are silent in transient, so the transistors' sine figure is signal to quantization and distortion, and every noise figure, the model's included, is an estimate from .noise.
 
-## Pins
+## What you get
 
-| Pin | Type | Description |
+| Item | File | Made by |
 |---|---|---|
-| vdda, vssa | supply | Analog rail, 1.7 to 1.9 V |
-| vddd, vssd | supply | Logic rail for the sequencer, equal to vdda |
-| inp, inn | analog in | Input, 0.9 V common mode, ±0.8 V differential full scale |
-| refp, refn | analog in | References, 1.3 V and 0.5 V; refp - refn sets full scale |
-| vcm | analog in | Common-mode reference, 0.9 V |
-| clk | digital in | 256 kHz, 50% duty |
-| en | digital in | High runs the macro, low powers it down. **Hold en low until vdda and vddd are both in range** |
-| dout | digital out | Bitstream, retimed by the sequencer on the falling clock edge |
-| valid | digital out | High once the integrators are released and 20 cycles are discarded |
+| Core layout | build/gds/core.gds, top cell core, with the blocks as subcells | `make layout` (layout/core.py and one script a block) |
+| Core abstract | build/lef/core.lef: size, pins, obstructions | `make layout` |
+| Core extracted netlist | build/extracted/core.spice: flat, Magic, capacitance only | `make extract` |
+| Core schematic | design/core.spice, which includes one file a block | hand-written |
+| Sequencer RTL | rtl/seq.sv, module seq | hand-written |
+| Sequencer flow | flow/: the stock OpenROAD flow for sky130hd, its constraints in flow/seq.sdc | `make flow` |
+| Simulation top | design/iglarn.spice: the core and the co-simulated sequencer | hand-written |
+
+The GDS, LEF and netlists are built, never committed: run `make layout extract` in a clone.
+
+## Core pins
+
+The core is 936.0 × 391.6 µm (0.367 mm²), LEF class BLOCK, with its origin at the lower left corner. Every pin is a metal-5 rectangle 1.6 µm wide on the bottom edge, from y = 0 to 3.0 µm; x is the rectangle's left edge. All other metal from li1 to metal 5 is obstruction: route nothing over the core.
+
+| Pin | Side, metal | x (µm) | Direction | Connect to |
+|---|---|---|---|---|
+| inp, inn | bottom, met5 | 314.715, 317.945 | input | Input through your source, 0.9 V common mode, ±0.8 V differential full scale |
+| vcm | bottom, met5 | 397.960 | input | Common-mode reference, 0.9 V |
+| vssa | bottom, met5 | 404.915 | ground | Analog ground; also the ring round the analog blocks and the shields of refp, refn and vcm |
+| refn, refp | bottom, met5 | 408.930, 412.430 | input | References, 0.5 V and 1.3 V; refp - refn sets full scale |
+| en | bottom, met5 | 458.165 | input | High runs the macro, low powers it down. **Hold en low until vdda and vddd are both in range** |
+| vdda | bottom, met5 | 473.540 | power | Analog rail, 1.7 to 1.9 V |
+| bit | bottom, met5 | 601.510 | output | The comparator's held decision, to the sequencer's bit_in |
+| clk | bottom, met5 | 787.400 | input | 256 kHz, 50% duty, also to the sequencer |
+| rst_in | bottom, met5 | 859.970 | input | From the sequencer's rst |
+| valid_in | bottom, met5 | 883.970 | input | From the sequencer's valid |
+| vssd | bottom, met5 | 887.395 | ground | Logic ground of the three buffers |
+| valid | bottom, met5 | 897.970 | output | High once the integrators are released and 20 cycles are discarded |
+| vddd | bottom, met5 | 907.870 | power | Logic rail, equal to vdda |
+| dout_in | bottom, met5 | 911.970 | input | From the sequencer's dout |
+| dout | bottom, met5 | 915.170 | output | Bitstream, retimed by the sequencer on the falling clock edge |
+
+![Layout of the core](core_layout.png)
+
+The core from `make layout`: the blocks stand in one row on one baseline, and every net runs in the channel below them, one metal-4 track a net, reached from each block port by a straight metal-5 column and from each pin by another. The tracks of v1 and v2 lie nearest the blocks, the clock phases at the bottom of the channel, and refp, refn and vcm each between two vssa tracks. The three logic buffers at the right carry layer 81/53, outside the ring.
+
+## Placing the core and the sequencer
+
+1. Place the core as a hard macro from its LEF and GDS, and leave its area free of your routing.
+2. Take module seq (rtl/seq.sv) through your flow on vddd and vssd (flow/ does this with the stock flow for sky130hd), and place it below the core's bottom right corner, where clk, bit and the logic pins are.
+3. Wire seq.clk and the core's clk to your clock, seq.en and the core's en to your enable, the core's bit to seq.bit_in, and seq.rst, seq.valid and seq.dout to the core's rst_in, valid_in and dout_in. Take valid and dout from the core's pins: the core's buffers drive them.
+4. Power the sequencer from the same vddd and vssd as the core's pins. vssa and vssd share the one p-substrate: the 81/53 mark over the buffers keeps them apart only for LVS. Join vssa and vssd once, at your ground, outside the core.
+5. Constrain the sequencer as flow/seq.sdc does: a 256 kHz clock, each output loaded with 15 fF (a buffer's input, about 11 fF, and the wire to the core).
 
 ## Operating the macro
 
@@ -172,14 +206,18 @@ rtl/seq.sv runs inside every whole-macro bench through ngspice's d_cosim on Icar
 
 ## Layout
 
-Each block of the signal path is drawn by its own gdstk script (`make layout`, then `make layout-plot` for the pictures) and passes Magic's and the kit's KLayout DRC with no error, netgen's LVS against its schematic, and a capacitance-only extraction, each in its own configuration. The areas are signoff's.
+Each block is drawn by its own gdstk script, and layout/core.py places and wires them into the core (`make layout`, then `make layout-plot` for the pictures). Each block, and the core, passes Magic's and the kit's KLayout DRC with no error, netgen's LVS against its schematic, and a capacitance-only extraction, each in its own configuration; the core also passes signoff's check of its LEF against its layout. The areas and wiring are signoff's.
 
-| Block | Script | Size | Area | Extracted wiring |
+| Cell | Script | Size | Area | Extracted wiring |
 |---|---|---|---|---|
 | int1 | layout/int1.py | 279 × 301 µm | 84,098 µm² | 1,487 fF |
 | int2 | layout/int2.py | 261 × 242 µm | 63,170 µm² | 1,151 fF |
 | comp | layout/comp.py | 21 × 50 µm | 1,063 µm² | 153 fF |
 | refsw | layout/refsw.py | 25 × 51 µm | 1,259 µm² | 196 fF |
+| ibias | layout/ibias.py | 126 × 108 µm | 13,605 µm² | 918 fF |
+| clkgen | layout/clkgen.py | 76 × 50 µm | 3,801 µm² | 351 fF |
+| seqbuf | layout/seqbuf.py | 16 × 26 µm | 410 µm² | 25 fF |
+| core | layout/core.py | 936 × 392 µm | 366,563 µm² | 7,364 fF, the blocks' own included |
 
 ![Layout of int1](int1_layout.png)
 
@@ -196,6 +234,18 @@ comp: every row is its own mirror image with the a and b nets exchanged. The Str
 ![Layout of refsw](refsw_layout.png)
 
 refsw: the NMOS and PMOS switch rows face each other across one channel that carries refp and refn on 2 µm metal 3 and the four bottom-plate lines between them, each switch's NMOS unit under its PMOS unit, p and n mirrored about the axis. The decode sits in the rows above.
+
+![Layout of ibias](ibias_layout.png)
+
+ibias: the eight res_high_po segments stand side by side at the bottom with a dummy segment at each end. Above them, in one p ring, the NMOS stacks stand in 23 columns, each bottom device under its top device: the two diode stacks symmetric about the sense stack in the middle, ibr1 and ibr2 at the ends and a dummy column outside each. In one n-well at the top the 17 PMOS mirror units are interdigitated over two rows with a dummy at each end of each row, under the start-up chain.
+
+![Layout of clkgen](clkgen_layout.png)
+
+clkgen: one NMOS row in a vssa ring and one PMOS row in its n-well, mirrored about the axis, the ph1 path on the left and the ph2 path on the right, each gate's n and p devices in one column, the en inverter and the comparator pulse on the axis, and the two MIMs of the delays below. Each phase and its mirror share a track, and their risers stand at mirrored places, so each driver's wire to its pad equals its mirror's. The circuit is not symmetric (ph1 also drives the ph1b driver, ph1d is a NAND where ph2db is a NOR), so the extracted wiring differs: ph1 20.6 fF against ph2 9.1 fF, ph1b 9.4 against ph2b 21.8.
+
+![Layout of seqbuf](seqbuf_layout.png)
+
+seqbuf: the two NMOS in a vssd tap ring and the two PMOS above them in a vddd n-well ring, each inverter's n device under its p device, and layer 81/53 over the whole cell.
 
 ## Run times
 
