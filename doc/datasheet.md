@@ -120,7 +120,7 @@ powerdown_vddd, powerdown_vcm, decision_1mv, plate_settling, the decisions_*, la
 | seq_discard_off_by_one | valid compares its count with one less than the discard count | logic_failures |
 | rz_well_floating | The M8 and M10 well of the drawn int1 left floating | LVS of int1 (signoff/int1.toml) |
 
-The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V and -40 C, tt with low and high passives) are in [crossings](crossings.md), from `make crossings` on the design as it stands here (signal path extracted and merged): each block's shortest bench, the comparator's and the DAC's own benches on their drawn blocks, and the 231-cycle density record with the model's agreement met every row there.
+The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V and -40 C, tt with low and high passives) are in [crossings](crossings.md), from `make crossings` on the design as it stands here (every block drawn): each block's shortest bench, the own benches of comp, refsw, clkgen and seqbuf on their drawn blocks, the core's wake-up on its flat extraction, and the 231-cycle density record with the model's agreement met every row there.
 
 ### Power-down currents
 
