@@ -9,9 +9,11 @@ one metal-5 pitch apart, so no two wires of a layer cross.
 
 The channel's track order keeps v1 and v2 next to the blocks, at the top, away from the clock
 tracks at the bottom, with a vssa track between them and the quiet nets; refp, refn and vcm each lie
-between two vssa tracks. The vssd part (the logic buffers) carries its own substrate marker, 81/53.
-The script then writes the LEF abstract: the core's size, each pin's metal-5 column at the edge, and
-obstructions on every layer that the core uses.
+between two vssa tracks. A vssa tap ring surrounds the analog blocks, joined to vssa by the column
+that joins the shield tracks; the logic buffers stand outside it, under their own substrate marker,
+81/53, which keeps vssd apart from vssa in the extraction. The core's lower left corner is moved to
+the origin, and the script writes the LEF abstract: the core's size, each pin's metal-5 column at the
+edge, and obstructions on every layer that the core uses.
 
     python3 layout/core.py [--out build/gds/core.gds] [--lef build/lef/core.lef]
 """

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from plot_benches import main
+from plot_benches import describe_run, main
 
 TAU = 100e-9
 
@@ -60,3 +60,14 @@ def test_figure_unlike_post_log_fails(tmp_path):
     (folder / "post.log").write_text("step_v = 0.4\nt_settle_us = 1.5\n")
     with pytest.raises(SystemExit, match="post.log has"):
         main(["step", str(folder), str(tmp_path / "step.png")])
+
+
+def test_title_names_each_cell_by_its_view_once(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.end\n")
+    (folder / "cells.spice").write_text("* The cells of bench wakeup\n* ibias, extracted by the project\n* ibias\n"
+                                        "* int1, extracted by the project\n* int1\n* seqbuf\n")
+    corner, title = describe_run(folder)
+    assert corner == "tt"
+    assert "ibias, int1 extracted; seqbuf schematic" in title

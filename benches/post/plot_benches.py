@@ -40,7 +40,8 @@ def describe_run(folder):
         raise WaveError(f"{cells}: first line does not name the bench")
     bench = comments[0].removeprefix("The cells of bench ")
     extracted = [comment.split(",")[0] for comment in comments[1:] if "extracted" in comment]
-    schematic = [comment for comment in comments[1:] if re.fullmatch(r"\w+", comment)]
+    # An extracted cell's own netlist opens with its bare name too: count it once, as extracted
+    schematic = [comment for comment in comments[1:] if re.fullmatch(r"\w+", comment) and comment not in extracted]
 
     # Name every cell by the view that was simulated
     views = []

@@ -30,34 +30,37 @@ The core's pins, how a chip places the core and the sequencer, the operating rul
 
 ## Results
 
-Figures from `.ci/run` on a clean clone: `signoff run` ended in SIGNOFF PASS on signoff/iglarn.toml and in SIGNOFF PASS on int1.toml, int2.toml, comp.toml and refsw.toml. In every transistor run int1, int2, comp and refsw are simulated from the extractions of their layouts, with identical parallel transistors merged, and the other blocks from their schematics. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one.
+Figures from `.ci/run` on a clean clone of commit 7c65344 (66 minutes, 184.9 CPU-minutes): `signoff run` ended in SIGNOFF PASS on all nine configurations, signoff/iglarn.toml, core.toml and one for each block. In every transistor run of iglarn.toml each block is simulated from the extraction of its layout, with identical parallel transistors merged; core.toml simulates the core's one flat extraction, wiring between the blocks included. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one.
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
-| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, kT/C and OTA noise (estimated from .noise) | ≥ 70 dB | 81.0 dB | ss_cold | model |
-| model_agreement | Model's ones density against the transistors' at +0.5 FS, in the density run | ≤ 0.01 | 0.005 | ss_cold, ff_hot | model, transistors |
-| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 89.6 dB | tt | transistors |
-| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.7 µW | tt | transistors |
-| powerdown_current | Analog-rail current with en low, clock running, cold start and after running | ≤ 200 nA | 147.7 nA | ff_hot at 85 C | transistors |
-| powerdown_vcm | vcm-pin current in the same runs | ≤ 10 nA | 2.5 nA | ss corners at 85 C | transistors |
-| wake_up | en to bias within 5% and both integrators settled | ≤ 50 µs | 33.3 µs | ss_cold | transistors |
-| startup | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner | transistors |
+| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, kT/C and OTA noise (estimated from .noise) | ≥ 70 dB | 80.9 dB | ss_hot | model |
+| model_agreement | Model's ones density against the transistors' at +0.5 FS, in the density run | ≤ 0.01 | 0.005 | tt, ss_hot, ff_hot | model, transistors |
+| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 89.9 dB | tt | transistors |
+| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.9 µW | tt | transistors |
+| powerdown_current | Analog-rail current with en low, clock running, cold start and after running | ≤ 200 nA | 147.8 nA | ff_hot at 85 C | transistors |
+| powerdown_vcm | vcm-pin current in the same runs | ≤ 10 nA | 2.5 nA | ss_cold at 85 C | transistors |
+| wake_up | en to bias within 5% and both integrators settled | ≤ 50 µs | 33.3 µs | ss_hot | transistors |
+| wake_up_drawn | The same, one wake-up on the core's flat extraction | ≤ 50 µs | 33.2 µs | ss_cold | extracted core |
+| startup, startup_drawn | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner | transistors, extracted ibias |
 | settling, settling_drawn | int1 0.4 V differential step to 0.1% | ≤ 1.7 µs | 1.23 µs | ss_cold | extracted |
-| pm1_ph1 to pm2_ph2, pm2_ph1_drawn | OTA phase margins in their integrators, both phases | ≥ 55° | 72.4° | ff_hot, ota2 in ph1 | extracted |
+| pm1_ph1 to pm2_ph2, pm2_ph1_drawn | OTA phase margins in their integrators, both phases | ≥ 55° | 72.5° | ff_hot, ota2 in ph1 | extracted |
 | ones_density | Ones density at +0.5 FS, 200 cycles | 0.73 to 0.77 | 0.745 to 0.750 | every corner | transistors |
 | decision_1mv | Comparator decision at ±1 mV, phc to held bit | ≤ 8 ns | 6.5 ns | ss_cold | extracted comp |
 | plate_settling | DAC bottom plate to 0.1% of a 0.8 V step | ≤ 40 ns | 13.5 ns | ss_hot | extracted refsw |
+| phase_gap | Least gap between the clock phases, and from the comparator's pulse to ph1 | ≥ 10 ns | 14.6 ns | ff_hot | extracted clkgen |
+| delay_rst | Logic buffer into the integrators' reset switches | ≤ 3.6 ns | 0.74 ns | ss_cold | extracted seqbuf |
 | dac_overlap_* | Both DAC switch sets of a side conducting, every whole-macro run | 0 ns | 0 ns | every run | transistors |
 | logic_failures, logic_reset_unknowns | Sequencer's Icarus bench and reset test | 0 | 0 | | RTL |
 | flow_violations, flow_*_slack | Sequencer through the stock OpenROAD flow, slow and fast corners, 5% derate | 0, ≥ 0 ns | 0, hold 0.20 ns at fast | | flow |
-| offset | ota1 offset, sigma of 20 samples | reported | 3.6 mV | tt | extracted |
-| area | Drawn int1; int2 63,170 µm², comp 1,063 µm², refsw 1,259 µm² | reported | 84,098 µm² | | layout |
+| offset | ota1 offset, sigma of 20 samples | reported | 5.0 mV | tt | extracted |
+| area | Drawn int1; the core 936 × 392 µm, 366,563 µm² | reported | 84,098 µm² | | layout |
 
 The [datasheet](doc/datasheet.md) has every row, the power-down current of every pin, the model's parameters at each corner, the OTAs' noise, pole and zero, the sequencer's figures, the layouts and the plots.
 
-![Layout of int2](doc/int2_layout.png)
+![Layout of the core](doc/core_layout.png)
 
-int2 as `make layout` draws it, 261 × 242 µm, plotted by `make layout-plot`; doc/ holds the plots of int1, comp and refsw too.
+The core as `make layout` draws it, 936 × 392 µm, plotted by `make layout-plot`; doc/ holds the plot of each block too.
 
 ## Using it
 
@@ -67,7 +70,7 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer, the layouts and their extractions, runs the sine bench (65 minutes in the last CI run) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
+| `make` | Builds the sequencer, the layouts and their extractions, runs the sine bench (64 minutes in the last CI run) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
 | `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, core.toml and one a block) with signoff's default cores, the block configurations beside iglarn.toml at nice 10; it prints each verdict again with its configuration's wall time |
 | `make layout` | Draws every block into build/gds/, then the core (build/gds/core.gds) and its LEF (build/lef/core.lef); `make layout-int2` draws one block; `make layout-plot` also plots each block and the core to doc/BLOCK_layout.png |
 | `make extract` | Extracts each drawn block with `signoff extract` into build/extracted/ and merges its identical parallel transistors into build/merged/, the netlists that iglarn.toml's benches simulate; then extracts the core, flat, into build/extracted/core.spice |

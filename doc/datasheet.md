@@ -1,8 +1,8 @@
 # Iglarn datasheet
 
-Iglarn is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator in the Boser-Wooley form, with two delaying integrators (a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25) and a 1-bit DAC that reuses the input sampling capacitors. You feed it a ±0.8 V differential input, a 256 kHz clock and two references, and it gives you a bitstream for a 1 kHz band (OSR 128) and a valid flag for your decimator. It reaches 80.9 dB SNDR at -6 dBFS at its worst corner (model) on 21.7 µW at tt (transistors).
+Iglarn is a fully differential, second-order, single-bit switched-capacitor delta-sigma modulator in the Boser-Wooley form, with two delaying integrators (a1 = b1 = 0.25, a2 = 0.5, b2 = 0.25) and a 1-bit DAC that reuses the input sampling capacitors. You feed it a ±0.8 V differential input, a 256 kHz clock and two references, and it gives you a bitstream for a 1 kHz band (OSR 128) and a valid flag for your decimator. It reaches 80.9 dB SNDR at -6 dBFS at its worst corner (model) on 21.9 µW at tt (transistors).
 
-Each OTA is a two-stage Miller amplifier whose nulling resistor is a PMOS in triode (M8), biased from a replica of the second stage (M10, M11), so that Rz follows 1/gm6 over the corners. A MIM capacitor switched onto each integrator output in ph1 makes the OTA's load equal in both phases, so the zero sits on the output pole in both: zero over pole stays within 0.91 to 1.13 for ota1 and 0.95 to 1.17 for ota2 at every corner and in both phases.
+Each OTA is a two-stage Miller amplifier whose nulling resistor is a PMOS in triode (M8), biased from a replica of the second stage (M10, M11), so that Rz follows 1/gm6 over the corners. A MIM capacitor switched onto each integrator output in ph1 makes the OTA's load equal in both phases, so the zero sits on the output pole in both: zero over pole stays within 0.96 to 1.10 for ota1 and 0.94 to 1.19 for ota2 at every corner and in both phases.
 
 Every block is drawn, and the analog core is one hard macro that your chip places: both integrators, the comparator, the DAC switches, the bias reference, the clock generator and the three logic buffers, in a vssa ring, with its pins on metal 5 at its bottom edge and a LEF abstract. The wake-up sequencer stays a soft block: you take its RTL through your flow and place it beside the core. Every transistor figure below comes from ngspice runs on Magic's extractions: signoff/iglarn.toml simulates each block's extraction with its identical parallel transistors merged, and signoff/core.toml the core's one flat extraction, wiring between the blocks included. Figures read inside an OTA come from decks that place the OTA from its own schematic file. SNDR comes from the Python model (model/), whose parameters the model bench measures at each corner. ngspice's devices are silent in transient, so the transistors' sine figure is signal to quantization and distortion, and every noise figure, the model's included, is an estimate from .noise.
 
@@ -61,64 +61,70 @@ The core from `make layout`: the blocks stand in one row on one baseline, and ev
 3. Take dout from the first rising clock edge after valid rises, on the 29th edge, 20 cycles after the release.
 4. Drop en to power down. The sequencer clears at once, without a clock edge, so an en glitch of any length lowers valid. The clock may keep running.
 
-Within each clock cycle, ph1 (clk high) samples the input on Cs1 and v1 on Cs2a, and ph2 (clk low) integrates. ph1d and ph2d follow ph1 and ph2 by about 4 ns for bottom-plate sampling, and the phases do not overlap by 15 ns (ff_hot) to 33 ns (ss_cold). The comparator fires on a pulse of 5.6 to 10 ns that starts when ph2d falls, so it decides on v2 once int2 has finished integrating and every DAC switch is open, and it is back in reset well before ph1 rises 16 to 34 ns after ph2d falls (comparator bench, extracted comp). Its SR latch holds the bit through the next ph2. The DAC's decode breaks before it makes: the two switch sets of a side never conduct together.
+Within each clock cycle, ph1 (clk high) samples the input on Cs1 and v1 on Cs2a, and ph2 (clk low) integrates. ph1d and ph2d follow ph1 and ph2 by about 4 ns for bottom-plate sampling. From ph1d's fall to ph2's rise the gap is 20 ns (ff_hot) to 38 ns (ss_hot), and from ph2d's fall to ph1's rise 22 to 47 ns (clkgen's bench on its switch-gate loads, extracted clkgen). The comparator fires on a pulse of 5.6 to 10 ns that starts when ph2d falls, so it decides on v2 once int2 has finished integrating and every DAC switch is open (comparator bench, extracted comp), and the pulse has ended 14.6 ns (ff_hot) to 33.6 ns (ss_cold) before ph1 rises (the phase_gap row). Its SR latch holds the bit through the next ph2. The DAC's decode breaks before it makes: the two switch sets of a side never conduct together.
 
 ![Wake-up at tt](wakeup_tt.png)
 
-The wakeup bench at tt in the CI run below (signal path extracted): en rises at 2 µs, valid rises after the release and the 20 discarded cycles, a 1 µs en glitch after valid drops valid and the bias, and the second wake-up takes as long as the first. The dashed lines mark each wake-up's time, set by the fall of rst.
+The wakeup bench at tt in the CI run below (every block extracted): en rises at 2 µs, valid rises after the release and the 20 discarded cycles, a 1 µs en glitch after valid drops valid and the bias, which the bench reads as the voltage of ib1 (its ±5% band in current is ±2.9 mV there, through the bias diode's gm/ID), and the second wake-up takes as long as the first. The dashed lines mark each wake-up's time, set by the fall of rst.
 
 ## Results
 
-From `signoff run` on signoff/iglarn.toml, int1.toml, int2.toml, comp.toml and refsw.toml in `.ci/run` on a clean clone. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: the macro's transistors with the signal path extracted, a drawn block's extraction in its own configuration, an OTA placed from its schematic, the model, the RTL in Icarus, or the flow's routed netlist.
+From `signoff run` on every configuration in signoff/ in `.ci/run` on a clean clone of commit 7c65344 (66 minutes of wall time and 184.9 CPU-minutes on this machine's 8 cores; every configuration SIGNOFF PASS). Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: the macro's transistors with every block extracted and merged (signoff/iglarn.toml), a drawn block's extraction in its own configuration, the core's flat extraction (signoff/core.toml), an OTA placed from its schematic, the model, the RTL in Icarus, or the flow's routed netlist.
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
-| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, with kT/C and OTA noise | ≥ 70 dB | 81.0 dB | ss_cold | model |
-| sndr_stretch | The same, stretch row | ≥ 80 dB | 81.0 dB, met | ss_cold | model |
-| model_agreement | Model's ones density against the transistors', +0.5 FS, same run and window (density bench) | ≤ 0.01 | 0.005 | ss_cold, ff_hot | model and transistors |
-| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 89.6 dB | tt | transistors |
-| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.7 µW | tt | transistors |
-| powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 147.7 nA | ff_hot at 85 C | transistors |
+| sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, with kT/C and OTA noise | ≥ 70 dB | 80.9 dB | ss_hot | model |
+| sndr_stretch | The same, stretch row | ≥ 80 dB | 80.9 dB, met | ss_hot | model |
+| model_agreement | Model's ones density against the transistors', +0.5 FS, same run and window (density bench) | ≤ 0.01 | 0.005 | tt, ss_hot, ff_hot | model and transistors |
+| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 89.9 dB | tt | transistors |
+| active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.9 µW | tt | transistors |
+| powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 147.8 nA | ff_hot at 85 C | transistors |
 | powerdown_vddd | Logic-rail current in the same runs, the larger magnitude | ≤ 10 nA | 0.05 nA | ff_hot at 85 C | transistors |
-| powerdown_vcm | vcm-pin current in the same runs, the larger magnitude | ≤ 10 nA | 2.5 nA | ss_cold and ss_hot at 85 C | transistors |
-| wake_up | en to bias within 5% and both integrators settled, over two wake-ups around a 1 µs en glitch | ≤ 50 µs | 33.3 µs | ss_cold | transistors |
+| powerdown_vcm | vcm-pin current in the same runs, the larger magnitude | ≤ 10 nA | 2.5 nA | ss_cold at 85 C | transistors |
+| wake_up | en to bias within 5% and both integrators settled, over two wake-ups around a 1 µs en glitch | ≤ 50 µs | 33.3 µs | ss_hot | transistors |
+| wake_up_drawn | The same for one wake-up, on the core's flat extraction with the sequencer co-simulated (signoff/core.toml) | ≤ 50 µs | 33.2 µs | ss_cold | extracted core |
+| decisions_wake_up_drawn, latch_wake_up_drawn | Decisions against v2 beyond 30 mV, and latch changes while holding, in the running cycles of that run (14 decisions a corner) | 0 | 0 | every corner | extracted core |
 | startup | Bias within 5% of a started reference after a 100 µs supply ramp | ≤ 50 µs | 0 µs (in band when the ramp ends) | every corner | transistors |
-| pm1_ph1 | ota1 phase margin in its integrator, ph1 | ≥ 55° | 73.6° | ff_hot | extracted |
-| pm1_ph2 | ota1 phase margin in its integrator, ph2 | ≥ 55° | 76.8° | ff_hot | extracted |
-| pm2_ph1 | ota2 phase margin in its integrator, ph1 | ≥ 55° | 72.4° | ff_hot | extracted |
-| pm2_ph1_drawn | The same, in int2's own configuration (signoff/int2.toml) | ≥ 55° | 72.4° | ff_hot | extracted |
+| startup_drawn | The same, ibias alone (signoff/ibias.toml) | ≤ 50 µs | 0 µs | every corner | extracted ibias |
+| pm1_ph1 | ota1 phase margin in its integrator, ph1 | ≥ 55° | 74.1° | ff_hot | extracted |
+| pm1_ph2 | ota1 phase margin in its integrator, ph2 | ≥ 55° | 77.2° | ff_hot | extracted |
+| pm2_ph1 | ota2 phase margin in its integrator, ph1 | ≥ 55° | 72.5° | ff_hot | extracted |
+| pm2_ph1_drawn | The same, in int2's own configuration (signoff/int2.toml) | ≥ 55° | 72.6° | ff_hot | extracted |
 | pm2_ph2 | ota2 phase margin in its integrator, ph2 | ≥ 55° | 77.9° | tt | extracted |
-| cm1_overshoot | int1 common-mode overshoot on a 50 mV vcm step, once the common mode has followed the step within 15% | ≤ 20% | 6.6% | ff_hot | transistors |
+| cm1_overshoot | int1 common-mode overshoot on a 50 mV vcm step, once the common mode has followed the step within 15% | ≤ 20% | 6.7% | ff_hot | transistors |
 | cm2_overshoot | The same for int2 | ≤ 20% | 2.6% | ff_hot | transistors |
 | settling | int1 0.4 V differential step to 0.1%, against the value it settles to in a held ph2, in the macro's configuration | ≤ 1.7 µs | 1.23 µs | ss_cold | extracted |
-| settling_drawn | The same step, in int1's own configuration (signoff/int1.toml) | ≤ 1.7 µs | 1.22 µs | ss_cold | extracted |
+| settling_drawn | The same step, in int1's own configuration (signoff/int1.toml) | ≤ 1.7 µs | 1.23 µs | ss_cold | extracted |
 | ones_density | Ones density at +0.5 FS, 200 cycles | 0.73 to 0.77 | 0.745 to 0.750 | every corner | transistors |
-| ones_density_mismatch | The same under mismatch, 5 samples | 0.73 to 0.77 | 0.745 to 0.755 | tt | transistors |
-| decision_1mv | comp with its clock generator and the DAC: time from phc rising to the held bit at ±1 mV, each decision changing the bit (signoff/comp.toml) | ≤ 8 ns | 6.5 ns | ss_cold | extracted |
-| plate_settling | refsw: a bottom plate settled to 0.1% of a 0.8 V reference step, from ph2d rising (signoff/refsw.toml) | ≤ 40 ns | 13.5 ns | ss_hot | extracted |
-| offset | ota1 offset, sigma of 20 samples, untrimmed | reported | 3.6 mV | tt | extracted |
-| area | Drawn int1, bounding box (int2, comp and refsw under Layout) | reported | 84,098 µm² | | layout |
+| ones_density_mismatch | The same under mismatch, 5 samples | 0.73 to 0.77 | 0.745 to 0.750 | tt | transistors |
+| decision_1mv | comp with its clock generator and the DAC: time from phc rising to the held bit at ±1 mV, each decision changing the bit (signoff/comp.toml) | ≤ 8 ns | 6.5 ns | ss_cold | extracted comp |
+| plate_settling | refsw: a bottom plate settled to 0.1% of a 0.8 V reference step, from ph2d rising (signoff/refsw.toml) | ≤ 40 ns | 13.5 ns | ss_hot | extracted refsw |
+| phase_gap | clkgen on its measured switch-gate loads: least of ph1d falling to ph2 rising, ph2d falling to ph1 rising and phc falling to ph1 rising (signoff/clkgen.toml) | ≥ 10 ns | 14.6 ns | ff_hot | extracted clkgen |
+| delay_rst | seqbuf into the gates of int1's and int2's reset switches and preset logic: the worse of the rising and falling delay (signoff/seqbuf.toml) | ≤ 3.6 ns | 0.74 ns | ss_cold | extracted seqbuf |
+| offset | ota1 offset, sigma of 20 samples, untrimmed | reported | 5.0 mV | tt | extracted |
+| area | Drawn int1, bounding box (every cell under Layout) | reported | 84,098 µm² | | layout |
 | logic_failures | Failed checks of the sequencer's self-checking bench | 0 | 0 of 567,756 | | RTL |
 | logic_reset_unknowns | Unknown outputs after reset, from all registers unknown | 0 | 0 of 369 samples | | RTL |
 | flow_violations | Routing DRC, antenna and unrouted nets after the stock OpenROAD flow | 0 | 0 | | flow |
 | flow_setup_slow, flow_hold_slow | Worst slack at the slow corner (ss, 1.60 V, -40 C), 5% derate | ≥ 0 ns | 1751 ns, 0.69 ns | | flow |
 | flow_setup_fast, flow_hold_fast | Worst slack at the fast corner (ff, 1.95 V, -40 C), 5% derate | ≥ 0 ns | 1753 ns, 0.20 ns | | flow |
 | ota1_thermal, ota1_flicker | ota1 noise in band, estimates from .noise | ≤ 9.8 µV, ≤ 12.9 µV | 9.0 µV, 11.7 µV | ff_hot, ss_hot | OTA schematic |
-| ota2_thermal, ota2_flicker | ota2 noise in band, estimates from .noise | ≤ 16.7 µV, ≤ 24 µV | 15.2 µV, 21.8 µV | ff_hot, ss_hot | OTA schematic |
-| zero_pole1_ph1, zero_pole1_ph2 | ota1 zero over output pole | 0.8 to 1.25 | 0.91 to 1.13 | ss_cold, ff_hot | OTA schematic |
-| zero_pole2_ph1, zero_pole2_ph2 | ota2 zero over output pole | 0.8 to 1.25 | 0.95 to 1.17 | ff_hot, ss_cold | OTA schematic |
-| replica1_headroom, replica2_headroom | M8 gate above vssa | ≥ 0.05 V | 0.40 V | ss_cold | OTA schematic |
+| ota2_thermal, ota2_flicker | ota2 noise in band, estimates from .noise | ≤ 16.7 µV, ≤ 24 µV | 15.3 µV, 21.8 µV | ff_hot, ss_hot | OTA schematic |
+| zero_pole1_ph1, zero_pole1_ph2 | ota1 zero over output pole | 0.8 to 1.25 | 0.96 to 1.10 | ss_cold, ff_hot | OTA schematic, extracted ibias |
+| zero_pole2_ph1, zero_pole2_ph2 | ota2 zero over output pole | 0.8 to 1.25 | 0.94 to 1.19 | ss_cold | OTA schematic, extracted ibias |
+| replica1_headroom, replica2_headroom | M8 gate above vssa | ≥ 0.05 V | 0.39 V | ss_cold | OTA schematic |
 | decisions_*, latch_* | Decisions against v2 beyond 30 mV, and latch changes while holding, in the sine, density and power runs | 0 | 0 (2,081 decisions in the sine run) | every run | transistors |
 | dac_overlap_* | Time in which both DAC switch sets of a side conduct, in every whole-macro run | 0 ns | 0 ns | every run | transistors |
 
-powerdown_vddd, powerdown_vcm, decision_1mv, plate_settling, the decisions_*, latch_* and dac_overlap_* rows and the rows from ota1_thermal to replica2_headroom are the project's own: the noise rows hold the reached worst corner plus 10%, so that later work cannot lose it. Each drawn block also passes Magic's and the kit's KLayout DRC with no error, netgen's LVS, and extraction, in its own configuration. Four planted faults are each caught by the row they aim at:
+powerdown_vddd, powerdown_vcm, decision_1mv, plate_settling, phase_gap, delay_rst, the decisions_*, latch_* and dac_overlap_* rows and the rows from ota1_thermal to replica2_headroom are the project's own: the noise rows hold the reached worst corner plus 10%, so that later work cannot lose it. Every block and the core also pass Magic's and the kit's KLayout DRC with no error, netgen's LVS (the core: 490 devices and 17 ports) and extraction, each in its own configuration, and the core's LEF passes signoff's check against its layout (size, 17 pins, no metal outside a pin or an obstruction). Five planted faults are each caught by the check they aim at:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| kick_on_enable_bar | The start-up kick's gate wired to enb | startup (the reference stays dead) |
+| kick_on_enable_bar | The start-up kick's gate wired to enb, in the netlist that ibias's layout is drawn from | startup, on the rebuilt and extracted ibias (the reference stays dead) |
 | cs2b_sides_halved | Cs2b drawn with half the sides of the 0.25 pF unit, a quarter of its area, in the netlist that int2's layout is drawn from | sndr, on the rebuilt and extracted int2 (20.4 to 33.9 dB in the model over the corners) |
 | seq_discard_off_by_one | valid compares its count with one less than the discard count | logic_failures |
 | rz_well_floating | The M8 and M10 well of the drawn int1 left floating | LVS of int1 (signoff/int1.toml) |
+| core_v1_crossed | int2's two inputs swapped between v1p and v1n in layout/core.py's net table | LVS of the core (signoff/core.toml) |
 
 The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V and -40 C, tt with low and high passives) are in [crossings](crossings.md), from `make crossings` on the design as it stands here (every block drawn): each block's shortest bench, the own benches of comp, refsw, clkgen and seqbuf on their drawn blocks, the core's wake-up on its flat extraction, and the 231-cycle density record with the model's agreement met every row there.
 
@@ -126,7 +132,7 @@ The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V a
 
 With en low, clkgen holds ph1 and ph1d high and ph2, ph2d and phc low, so every switch to vcm that ph1 drives holds its plate at vcm. Each OTA's first-stage outputs are clamped to vdda, so M6 is off, and its M7 gates are joined to both outputs, so that M7 takes what the low-Vt M6 units still leak and the outputs sit at about 0.4 V, below every switch to vcm. A cold start and a macro powered down after running settle to the same currents.
 
-The powerdown bench prints every pin's current in both power-down states at 85 C, positive where your supply or source delivers it. At ff_hot (`signoff sim signoff/iglarn.toml powerdown --corner ff_hot`, signal path extracted):
+The powerdown bench prints every pin's current in both power-down states at 85 C, positive where your supply or source delivers it. At ff_hot (the CI run, every block extracted):
 
 | Pin | After a cold start | After running |
 |---|---|---|
@@ -140,7 +146,7 @@ Your vcm buffer sees no load in power-down. vddd's figure counts the logic buffe
 
 ![Spectrum of the sine run and of the model at tt](spectrum_tt.png)
 
-Left, the bitstream of the sine run in the CI run (transistors, signal path extracted, tt, 2048 cycles); right, the model at tt over 2^16 cycles on the parameters that the model bench measured in the same CI run. The transistors' record is coarse: an ideal loop with these coefficients reads 79.9 to 91.8 dB (median 84.4 dB) at -6 dBFS over 32 start phases of the tone at 2048 cycles (`make spread`, with the same measurement code). The model's 2^16-sample figure is the precise one. Both figures subtract a DC and a sine fitted with the window's weights, then count every residual bin to 1 kHz.
+Left, the bitstream of the sine run in the CI run (transistors, every block extracted, tt, 2048 cycles); right, the model at tt over 2^16 cycles on the parameters that the model bench measured in the same CI run. The transistors' record is coarse: an ideal loop with these coefficients reads 79.9 to 91.8 dB (median 84.4 dB) at -6 dBFS over 32 start phases of the tone at 2048 cycles (`make spread`, with the same measurement code). The model's 2^16-sample figure is the precise one. Both figures subtract a DC and a sine fitted with the window's weights, then count every residual bin to 1 kHz.
 
 ## Model
 
@@ -152,15 +158,15 @@ The model bench (benches/model_bench.py) runs at each corner through the corner'
 |---|---|---|---|---|
 | Cs1, Ci1 (pF a side) | 1.000, 4.046 | 1.128, 4.560 | 1.128, 4.560 | 0.879, 3.564 |
 | Cs2a, Cs2b, Ci2 (pF a side) | 0.500, 0.250, 1.018 | 0.567, 0.283, 1.152 | 0.567, 0.283, 1.152 | 0.437, 0.219, 0.893 |
-| ota1 DC gain, GBW, slew (differential) | 58.3 dB, 2.69 MHz, 9.8 V/µs | 56.4 dB, 2.09 MHz, 6.0 V/µs | 56.3 dB, 2.13 MHz, 9.3 V/µs | 57.4 dB, 3.36 MHz, 14.9 V/µs |
-| ota2 DC gain, GBW, slew | 58.9 dB, 2.79 MHz, 4.1 V/µs | 58.9 dB, 2.06 MHz, 2.6 V/µs | 58.4 dB, 2.23 MHz, 3.7 V/µs | 56.9 dB, 3.70 MHz, 6.6 V/µs |
+| ota1 DC gain, GBW, slew (differential) | 58.3 dB, 2.69 MHz, 9.8 V/µs | 56.4 dB, 2.07 MHz, 6.0 V/µs | 56.3 dB, 2.11 MHz, 9.3 V/µs | 57.4 dB, 3.39 MHz, 15.0 V/µs |
+| ota2 DC gain, GBW, slew | 58.9 dB, 2.79 MHz, 4.1 V/µs | 58.9 dB, 2.04 MHz, 2.6 V/µs | 58.4 dB, 2.22 MHz, 3.7 V/µs | 56.9 dB, 3.72 MHz, 6.6 V/µs |
 | ota1 thermal, flicker (µV in band, at the input) | 7.8, 10.5 | 6.3, 10.3 | 8.3, 11.7 | 9.0, 10.9 |
-| ph2 width (model bench's clock deck) | 1.93 µs | 1.92 µs | 1.91 µs | 1.93 µs |
+| ph2 width (model bench's clock deck, clkgen extracted) | 1.92 µs | 1.91 µs | 1.90 µs | 1.93 µs |
 | Release to valid (density bench) | 20 cycles | 20 | 20 | 20 |
-| Ones density, transistors and model (density bench) | 0.750, 0.750 | 0.750, 0.745 | 0.745, 0.745 | 0.750, 0.745 |
-| SNDR at -6 dBFS (model, noise estimated from .noise) | 81.6 dB | 81.0 dB | 81.4 dB | 81.0 dB |
+| Ones density, transistors and model (density bench) | 0.745, 0.750 | 0.745, 0.745 | 0.745, 0.750 | 0.750, 0.745 |
+| SNDR at -6 dBFS (model, noise estimated from .noise) | 81.6 dB | 81.6 dB | 80.9 dB | 81.1 dB |
 
-In the CI run the model bench took about 20 s a corner, and the density bench 8 to 10 minutes a corner, nearly all of it the 231-cycle transistor record (8 to 10 minutes a record at the four corners and five mismatch samples, while every core was busy).
+In the CI run the model bench took about 20 s a corner, and the density bench 10.6 to 11.3 minutes a corner, nearly all of it the 231-cycle transistor record (7.1 to 11.6 minutes a record at the five mismatch samples, while every core was busy).
 
 ## OTAs
 
@@ -170,26 +176,26 @@ Figures from the noise bench, which places ota1 and ota2 from their own schemati
 |---|---|---|
 | Tail, second stage per side | 2.4 µA, 2.5 µA (1.7 to 3.4 µA over corners) | 0.6 µA, 0.68 µA |
 | Cc | 1.5 pF (three 0.5 pF units) | 0.35 pF |
-| GBW, open loop with its ph2 load | 2.06 to 3.19 MHz | 2.08 to 3.27 MHz |
-| gm6·Rz | 1.59 to 1.71 | 2.34 to 2.64 |
-| Zero over pole, ph1 and ph2 | 0.91 to 1.13 | 0.95 to 1.17 |
-| Thermal noise, folded, in band | 7.8 µV at tt, 9.1 µV worst (ff_hot) | 13.0 µV at tt, 15.2 µV worst |
+| GBW, open loop with its ph2 load | 2.04 to 3.15 MHz | 2.08 to 3.31 MHz |
+| gm6·Rz | 1.61 to 1.68 | 2.32 to 2.66 |
+| Zero over pole, ph1 and ph2 | 0.96 to 1.10 | 0.94 to 1.19 |
+| Thermal noise, folded, in band | 7.8 µV at tt, 9.0 µV worst (ff_hot) | 13.0 µV at tt, 15.3 µV worst |
 | Flicker noise, 4 Hz to 1 kHz | 10.5 µV at tt, 11.7 µV worst (ss_hot) | 19.8 µV at tt, 21.8 µV worst |
-| M8 gate above vssa (replica headroom) | 0.40 V at ss_cold | 0.40 V at ss_cold |
+| M8 gate above vssa (replica headroom) | 0.395 V at ss_cold | 0.395 V at ss_cold |
 
-ota1 draws 1.5 times the first stage and 1.25 times the second stage that the plan budgeted, for noise (a larger Cc with gm1 raised to keep GBW) and for settling on the drawn int1 (the output slews back the ph2 kick through the M7 sink). That is why the active power is about 21.7 µW, not 15 µW.
+ota1 draws 1.5 times the first stage and 1.25 times the second stage that the plan budgeted, for noise (a larger Cc with gm1 raised to keep GBW) and for settling on the drawn int1 (the output slews back the ph2 kick through the M7 sink). That is why the active power is about 21.9 µW, not 15 µW.
 
 ![Loop gain of both OTAs in both phases at tt](loopgain_tt.png)
 
-The loopgain bench at tt in the CI run (Tian's probe, int1 and int2 extracted), with each OTA inside its integrator and the switches held in ph1 or ph2. The phase stays near -90° from about 30 kHz up to the crossing, which is the tracking resistor at work. Below a few kHz the curves show the bench's 10 MΩ DC ties, not the OTAs: the OTAs' own DC gain is in the model table above.
+The loopgain bench at tt in the CI run (Tian's probe, every block extracted), with each OTA inside its integrator and the switches held in ph1 or ph2. The phase stays near -90° from about 30 kHz up to the crossing, which is the tracking resistor at work. Below a few kHz the curves show the bench's 10 MΩ DC ties, not the OTAs: the OTAs' own DC gain is in the model table above.
 
 ![Step of int1 at tt](step_tt.png)
 
-The step bench at tt in the CI run: the signal path extracted, a 0.4 V differential step against the opposite reference, with the ph2 kick and the slew back through the M7 sink. The bench holds this ph2 for 9.9 µs and judges the step against the value that the output settles to there. The lower axis shows the error to the final value and the ±0.1% band.
+The step bench at tt in the CI run: every block extracted, a 0.4 V differential step against the opposite reference, with the ph2 kick and the slew back through the M7 sink. The bench holds this ph2 for 9.9 µs and judges the step against the value that the output settles to there. The lower axis shows the error to the final value and the ±0.1% band.
 
 ## Offset
 
-The offset bench holds int1 in reset, with ota1 in unity feedback, over 20 fixed-seed mismatch samples at tt. The offset at ota1's input has a sigma of 4.9 mV (CI run, signal path extracted). It reaches the macro's input with the noise gain (Cs1 + Cp)/Cs1, about 1.08, so the input-referred offset is about 5.3 mV (sigma). The macro has no trim, so you must remove the offset after the decimator if your application needs to.
+The offset bench holds int1 in reset, with ota1 in unity feedback, over 20 fixed-seed mismatch samples at tt. The offset at ota1's input has a sigma of 5.0 mV (CI run, every block extracted). It reaches the macro's input with the noise gain (Cs1 + Cp)/Cs1, about 1.08, so the input-referred offset is about 5.4 mV (sigma). The macro has no trim, so you must remove the offset after the decimator if your application needs to.
 
 ## Sequencer
 
@@ -253,14 +259,16 @@ Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol
 
 The benches simulate each drawn block's extraction with its identical parallel transistors merged (`make extract`): one instance with m and mult equal to the count, each device's geometry kept, and the dummies with all terminals on one net dropped. Against Magic's netlists this gives the same settling at four corners within 0.02% and the same density run, and a cycle costs 21% less (design notes, Run time).
 
-signoff starts a configuration's runs in the order of its limits' rows, which list main_tt first and the density rows next, so the sine record starts at once; `make test` runs every configuration with signoff's default cores. Wall times in the last CI run (`.ci/run` on a clean clone, 8 cores):
+signoff starts a configuration's runs in the order of its limits' rows, which list main_tt first and the density rows next, so the sine record starts at once; `make test` runs every configuration with signoff's default cores, the block configurations and the core's at nice 10. Run times in the last CI run (`.ci/run` on a clean clone of commit 7c65344, 8 cores), each from its run folder's first file to its last:
 
-| Bench | Corners and samples | Wall time in the CI run |
+| Bench | Corners and samples | Time a run in the CI run |
 |---|---|---|
-| sine (2048 cycles after valid) | tt | 65.1 minutes (3866 s of ngspice CPU) |
-| density (231 cycles, with the model at the corners) | 4 corners and 5 mismatch samples | 8.1 to 10.2 minutes each |
-| power, wakeup, cmstep, powerdown | tt; 4 corners; 4 corners; 4 corners at 85 C | 13, 13 to 14, 15 and 11 minutes, every core busy |
+| sine (2048 cycles after valid) | tt | 63.9 minutes (3817 s of ngspice analysis) |
+| density (231 cycles, with the model at the corners) | 4 corners and 5 mismatch samples | 10.6 to 11.3 minutes at the corners, 7.1 to 11.6 at the samples |
+| power, wakeup, cmstep, powerdown | tt; 4 corners; 4 corners; 4 corners at 85 C | 3.2, 1.6 to 1.8, 1.5 to 1.7 and 0.5 to 0.7 minutes |
+| core's wake-up (signoff/core.toml, flat extraction, 56 µs) | 4 corners | 11.5 to 12.4 minutes at nice 10 beside the records; 59 s alone at ss_cold |
+| int1's step (signoff/int1.toml) | 4 corners | 11.3 to 11.7 minutes at nice 10 beside the records |
 
-The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time). Two causes were measured: the machine (the review's machine ran the landed deck's 40-cycle window in 47.7 s of CPU, this one in 80 to 84 s), and the extractions, which made a cycle 21% dearer when int2, the comparator and the DAC were drawn (401 s against 331 s for the density run on the review's machine) until their parallel devices were merged.
+The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time). Two causes were measured: the machine (the review's machine ran the landed deck's 40-cycle window in 47.7 s of CPU, this one in 80 to 84 s), and the extractions, which made a cycle 21% dearer when int2, the comparator and the DAC were drawn (401 s against 331 s for the density run on the review's machine) until their parallel devices were merged. With every block drawn and merged the 40-cycle window takes 50.9 s of ngspice analysis at tt alone (`make cycles`), against 61.5 s with the signal path alone drawn.
 
-The last CI run took 66 minutes of wall time on this machine's 8 cores and 179.6 CPU-minutes, within the plan's 80 minutes and 250 CPU-minutes for the drawn signal path. All five configurations ended in SIGNOFF PASS, with every planted fault caught.
+The last CI run took 66 minutes of wall time on this machine's 8 cores and 184.9 CPU-minutes, within the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn. All nine configurations ended in SIGNOFF PASS, with every planted fault caught.

@@ -71,24 +71,28 @@ A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This mac
 
 ## Budget
 
-Counted from the last CI run (`.ci/run` on a clean clone with an empty HOME, this machine's 8 cores). It took 66 minutes of wall time and 179.6 CPU-minutes, against the plan's 80 minutes and 250 CPU-minutes with the signal path drawn; every configuration ended in SIGNOFF PASS. Count the next change against these lines.
-
-A second clean-clone run, of the final commit (the same circuits and benches, a log line changed), took 54 minutes and 155.3 CPU-minutes, every configuration SIGNOFF PASS, the sine record 53.7 minutes (3191 s of ngspice CPU): the same machine's speed varies by about a fifth between runs. The table holds the first, slower run.
+Counted from the last CI run (`.ci/run` on a clean clone of commit 7c65344 with an empty HOME, this machine's 8 cores), the first with every block and the core drawn. It took 66 minutes of wall time and 184.9 CPU-minutes, against the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn; all nine configurations ended in SIGNOFF PASS. Count the next change against these lines. The two runs before, with the signal path alone drawn, took 66 and 54 minutes and 179.6 and 155.3 CPU-minutes: the same machine's speed varies by about a fifth between runs.
 
 | Part | Wall time | Note |
 |---|---|---|
-| install, build, tests, extraction | about 1 minute | before any configuration starts |
-| signoff/iglarn.toml | 65 min 37 s | the sine record sets it |
-| sine record alone in it | 65.1 minutes | 3866 s of ngspice CPU over 2081 cycles; about 20 minutes of it with every core busy |
-| density records (9) | 8.1 to 10.2 minutes each | the model at the four corners adds about 20 s each |
-| power, wakeup, cmstep, powerdown | 13, 13 to 14, 15, 11 minutes | every core busy |
-| iglarn's faults (kick_on_enable_bar, seq_discard_off_by_one, cs2b_sides_halved) | 50 s together | after the sine record, at the end |
-| signoff/int1.toml | 10 min 36 s | at nice 10 beside iglarn.toml; its fault rz_well_floating 28 s |
-| signoff/comp.toml | 2 min 55 s | at nice 10 |
-| signoff/int2.toml | 1 min 50 s | at nice 10 |
-| signoff/refsw.toml | 1 min 6 s | at nice 10 |
+| install, build, tests, extraction | about 1 minute | before any configuration starts; make extract now also extracts ibias, clkgen, seqbuf and the core (a few seconds each) |
+| signoff/iglarn.toml | 65 min 33 s | the sine record sets it |
+| sine record alone in it | 63.9 minutes | 3817 s of ngspice analysis over 2081 cycles |
+| density records (9) | 10.6 to 11.3 minutes at the corners, 7.1 to 11.6 at the samples | the model at the four corners adds about 20 s each |
+| power, wakeup, cmstep, powerdown | 3.2, 1.6 to 1.8, 1.5 to 1.7, 0.5 to 0.7 minutes a run | from each run folder's first file to its last |
+| iglarn's faults (kick_on_enable_bar, seq_discard_off_by_one, cs2b_sides_halved) | 91 s together | after the sine record, at the end; two of them rebuild every layout and extraction |
+| signoff/core.toml | 14 min 52 s | at nice 10; its four wake-ups 11.5 to 12.4 minutes each beside the records (59 s alone at ss_cold), DRC 185 s, its fault core_v1_crossed 66 s |
+| signoff/int1.toml | 12 min 44 s | at nice 10; its fault rz_well_floating 51 s |
+| signoff/comp.toml | 4 min 15 s | at nice 10 |
+| signoff/int2.toml | 3 min 13 s | at nice 10 |
+| signoff/ibias.toml | 2 min 13 s | at nice 10 |
+| signoff/clkgen.toml | 1 min 59 s | at nice 10 |
+| signoff/refsw.toml | 1 min 51 s | at nice 10 |
+| signoff/seqbuf.toml | 1 min 41 s | at nice 10 |
 
-The cost of a cycle on this machine: 61.5 s of CPU for the 40-cycle window of `make cycles` at tt, alone, with the design as it stands (12,528 accepted and 4,550 rejected time points, 67,324 iterations). In the whole run the whole-macro records hold about 4,800 cycles (sine 2,081, density 9 × 231, power 97, wakeup 4 × 56, cmstep 4 × 51, powerdown 4 × 27), about 123 CPU-minutes at that cost alone; the rest of the 179.6 is their loss while every core is busy, the OTA, step, offset and loop-gain decks, the flow, and each block's DRC, LVS and extraction. Below about 180 CPU-minutes a 2-core machine would finish within CI's cut-off as well; that run was not made.
+The new rows' benches, alone (`signoff sim` at each corner, and at the crossings): startup_drawn 4 to 5 s a corner, phase_gap 5 to 8 s, delay_rst 2 to 3 s, wake_up_drawn 59 s at ss_cold, its slowest corner, ngspice's load of the kit included.
+
+The cost of a cycle on this machine: 50.9 s of ngspice analysis for the 40-cycle window of `make cycles` at tt, with every block drawn and merged, against 61.5 s with the signal path alone drawn. The whole-macro records hold about 4,800 cycles in the run (sine 2,081, density 9 × 231, power 97, wakeup 4 × 56, cmstep 4 × 51, powerdown 4 × 27), about 100 CPU-minutes at that cost alone, and the core's wake-ups 4 × 14 cycles of the flat extraction; the rest of the 184.9 is their loss while every core is busy, the OTA, step, offset and loop-gain decks, the flow, and each configuration's DRC, LVS and extraction. Below about 180 CPU-minutes a 2-core machine would also finish within CI's cut-off; this run is 5 minutes over that, and no run on a 2-core machine was made.
 
 ## Benches
 
@@ -97,6 +101,8 @@ The cost of a cycle on this machine: 61.5 s of CPU for the 40-cycle window of `m
 **The wake-up bench read the bias inside ibias.** Its bias figure was the current of ibias's output device to ota1, a probe that a drawn ibias voids. It now reads v(ib1), the net between ibias and int1, averaged over each clock cycle, with the ±5% band in current turned into volts through the gm/ID of a copy of ota1's bias diode at 0.4 µA in the bench: ±2.90 mV at tt, ±3.17 mV at ff_hot. At tt with the leaves extracted the bias settles 3.91 µs after en, as before, and the wake-up figure is unchanged at 33.3 µs.
 
 **The core's wake-up row needed a bench of its own length.** The wakeup deck runs 219.5 µs (a wake-up, the glitch after valid and a second wake-up): 2 minutes 15 s at tt on the core's flat extraction, against the minute a corner that a drawn block's row may take. The core runs benches/wakeup_core.sp instead, the same stimulus and probes for one wake-up and the first running cycles, to 56 µs: 45 s at ff_hot beside other runs. Its post script checks those cycles' decisions as well.
+
+**The plots' titles named each extracted block as a schematic too.** signoff's cells.spice opens each extracted cell with its view and then its bare name, and benches/post/plot_benches.py counted every bare name as a schematic, so the datasheet's plots read "int1, int2, comp, refsw extracted; int1, int2, comp, refsw, ibias, clkgen, seqbuf schematic". A bare name now counts only where the cell was not extracted, with a test on such a file.
 
 ## Blocks
 
