@@ -16,12 +16,11 @@ stop 1.2 um short of the pads, which metal 3 reaches.
     python3 layout/clkgen.py [--out build/gds/clkgen.gds]
 """
 
-import argparse
 import re
 import sys
 
-from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack,
-                     stub, top_vias, via3_row, write)
+from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, draw_block, read_devices,
+                     snap, stack, stub, top_vias, via3_row)
 
 SCHEMATIC = ROOT / "design" / "clkgen.spice"
 
@@ -338,11 +337,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "clkgen.gds"))
-    args = parser.parse_args()
-    print("clkgen.py: reading clkgen from design/clkgen.spice", flush=True)
-    write(build(), args.out, "clkgen.py")
+    draw_block("clkgen", build, __doc__, "clkgen")
 
 
 if __name__ == "__main__":

@@ -18,11 +18,10 @@ row and the routing spacing.
     python3 layout/comp.py [--out build/gds/comp.gds]
 """
 
-import argparse
 import sys
 
-from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack,
-                     stub, via3_row, write)
+from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, draw_block, read_devices,
+                     snap, stack, stub, via3_row)
 
 SCHEMATIC = ROOT / "design" / "comp.spice"
 PORTS = ("inp", "inn", "clk", "bit", "bitb", "vdda", "vssa")
@@ -308,11 +307,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "comp.gds"))
-    args = parser.parse_args()
-    print("comp.py: reading comp from design/comp.spice", flush=True)
-    write(build(), args.out, "comp.py")
+    draw_block("comp", build, __doc__, "comp")
 
 
 if __name__ == "__main__":

@@ -10,10 +10,10 @@ one metal-5 pitch apart, so no two wires of a layer cross.
 The channel's track order keeps v1 and v2 next to the blocks, at the top, away from the clock
 tracks at the bottom, with a vssa track between them and the quiet nets; refp, refn and vcm each lie
 between two vssa tracks. A vssa tap ring surrounds the analog blocks, joined to vssa by the column
-that joins the shield tracks; the logic buffers stand outside it, under their own substrate marker,
-81/53, which keeps vssd apart from vssa in the extraction. The core's lower left corner is moved to
-the origin, and the script writes the LEF abstract: the core's size, each pin's metal-5 column at the
-edge, and obstructions on every layer that the core uses.
+that joins the shield tracks; the logic buffers stand outside it, each under the substrate marker
+81/53 that its own cell carries, which keeps vssd apart from vssa in the extraction. The core's lower
+left corner is moved to the origin, and the script writes the LEF abstract: the core's size, each
+pin's metal-5 column at the edge, and obstructions on every layer that the core uses.
 
     python3 layout/core.py [--out build/gds/core.gds] [--lef build/lef/core.lef]
 """
@@ -337,14 +337,6 @@ def build():
     for key in shields:
         y = track_y[key]
         core.box("m4", ring.x0, y - TRACK / 2, ring.x1, y + TRACK / 2)
-
-    # Mark the logic buffers' substrate as vssd's own
-    logic = [block for block in blocks if block.instance in LOGIC]
-    if logic:
-        x0 = min(block.x0 + block.dx for block in logic) - 2.0
-        x1 = max(block.x1 + block.dx for block in logic) + 2.0
-        y1 = max(block.y1 + block.dy for block in logic) + 2.0
-        core.box("substrate_mark", x0, -1.0, x1, y1)
 
     # Move the core's lower left corner to the origin
     (x0, y0), _ = core.cell.bounding_box()

@@ -8,6 +8,7 @@ layout/comp.py, refsw.py, ibias.py, clkgen.py and seqbuf.py with the devices, ri
 rows, and layout/core.py with the Drawing and a Ring.
 """
 
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -678,3 +679,12 @@ def write(drawing, out, script):
     drawing.library.write_gds(out)
     (x0, y0), (x1, y1) = drawing.cell.bounding_box()
     print(f"{script}: wrote {out}, {x1 - x0:.1f} x {y1 - y0:.1f} um", flush=True)
+
+
+def draw_block(block, build, description, reading):
+    """The command line of a block's script: draw the block and write its GDS to --out"""
+    parser = argparse.ArgumentParser(description=description.splitlines()[0])
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / f"{block}.gds"))
+    args = parser.parse_args()
+    print(f"{block}.py: reading {reading} from design/{block}.spice", flush=True)
+    write(build(), args.out, f"{block}.py")

@@ -18,14 +18,13 @@ metal 3 pad along the top edge through a metal 2 stub from its track in the top 
     python3 layout/ibias.py [--out build/gds/ibias.gds]
 """
 
-import argparse
 import re
 import sys
 
 import gdstk
 
-from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap,
-                     stack, stub, via3_row, write)
+from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, draw_block, read_devices,
+                     snap, stack, stub, via3_row)
 
 SCHEMATIC = ROOT / "design" / "ibias.spice"
 PORTS = ("vssa", "ibr1", "ib1", "en", "ib2", "ibr2", "vdda")
@@ -445,11 +444,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "ibias.gds"))
-    args = parser.parse_args()
-    print("ibias.py: reading ibias from design/ibias.spice", flush=True)
-    write(build(), args.out, "ibias.py")
+    draw_block("ibias", build, __doc__, "ibias")
 
 
 if __name__ == "__main__":

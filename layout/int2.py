@@ -15,12 +15,11 @@ CMFB capacitors of each side sit beside the array, p left and n right.
     python3 layout/int2.py [--out build/gds/int2.gds]
 """
 
-import argparse
 import re
 import sys
 
-from drawing import (ROOT, Array, Column, Drawing, Mos, Row, bottom_tab, read_ota, short,
-                     single_capacitor, snap, top_vias, wire, write)
+from drawing import (ROOT, Array, Column, Drawing, Mos, Row, bottom_tab, draw_block, read_ota, short,
+                     single_capacitor, snap, top_vias, wire)
 
 SCHEMATIC = ROOT / "design" / "int2.spice"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -247,11 +246,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "int2.gds"))
-    args = parser.parse_args()
-    print("int2.py: reading ota2 and int2 from design/int2.spice", flush=True)
-    write(build(), args.out, "int2.py")
+    draw_block("int2", build, __doc__, "ota2 and int2")
 
 
 if __name__ == "__main__":

@@ -18,11 +18,10 @@ Before it writes, the script checks the mirror of every row and the routing spac
     python3 layout/refsw.py [--out build/gds/refsw.gds]
 """
 
-import argparse
 import sys
 
-from drawing import (ROOT, SPACING, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack,
-                     stub, via3_row, write)
+from drawing import (ROOT, SPACING, TRACK, Drawing, Mos, Ring, Row, collect_pins, draw_block,
+                     read_devices, snap, stack, stub, via3_row)
 
 SCHEMATIC = ROOT / "design" / "refsw.spice"
 PORTS = ("bit", "bitb", "ph2d", "ph2db", "refp", "refn", "d1p", "d1n", "d2p", "d2n", "vdda", "vssa")
@@ -272,11 +271,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "refsw.gds"))
-    args = parser.parse_args()
-    print("refsw.py: reading refsw from design/refsw.spice", flush=True)
-    write(build(), args.out, "refsw.py")
+    draw_block("refsw", build, __doc__, "refsw")
 
 
 if __name__ == "__main__":

@@ -16,11 +16,10 @@ vssa's in the core; keep parasitics "c", since the mark isolates nothing in sili
     python3 layout/seqbuf.py [--out build/gds/seqbuf.gds]
 """
 
-import argparse
 import sys
 
-from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, read_devices, snap, stack, stub,
-                     track_order, via3_row, write)
+from drawing import (GAP, ROOT, TRACK, Drawing, Mos, Ring, Row, collect_pins, draw_block, read_devices,
+                     snap, stack, stub, track_order, via3_row)
 
 SCHEMATIC = ROOT / "design" / "seqbuf.spice"
 PORTS = ("vssd", "in", "outb", "out", "vddd")   # pad order from the left
@@ -153,11 +152,7 @@ def build():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "seqbuf.gds"))
-    args = parser.parse_args()
-    print("seqbuf.py: reading seqbuf from design/seqbuf.spice", flush=True)
-    write(build(), args.out, "seqbuf.py")
+    draw_block("seqbuf", build, __doc__, "seqbuf")
 
 
 if __name__ == "__main__":

@@ -54,13 +54,13 @@ Figures from `.ci/run` on a clean clone of commit 7c65344 (66 minutes, 184.9 CPU
 | logic_failures, logic_reset_unknowns | Sequencer's Icarus bench and reset test | 0 | 0 | | RTL |
 | flow_violations, flow_*_slack | Sequencer through the stock OpenROAD flow, slow and fast corners, 5% derate | 0, ≥ 0 ns | 0, hold 0.20 ns at fast | | flow |
 | offset | ota1 offset, sigma of 20 samples | reported | 5.0 mV | tt | extracted |
-| area | Drawn int1; the core 936 × 392 µm, 366,563 µm² | reported | 84,098 µm² | | layout |
+| area | Drawn int1; the core 934 × 392 µm, 365,780 µm² | reported | 84,098 µm² | | layout |
 
 The [datasheet](doc/datasheet.md) has every row, the power-down current of every pin, the model's parameters at each corner, the OTAs' noise, pole and zero, the sequencer's figures, the layouts and the plots.
 
 ![Layout of the core](doc/core_layout.png)
 
-The core as `make layout` draws it, 936 × 392 µm, plotted by `make layout-plot`; doc/ holds the plot of each block too.
+The core as `make layout` draws it, 934 × 392 µm, plotted by `make layout-plot`; doc/ holds the plot of each block too.
 
 ## Using it
 

@@ -22,7 +22,7 @@ The GDS, LEF and netlists are built, never committed: run `make layout extract` 
 
 ## Core pins
 
-The core is 936.0 × 391.6 µm (0.367 mm²), LEF class BLOCK, with its origin at the lower left corner. Every pin is a metal-5 rectangle 1.6 µm wide on the bottom edge, from y = 0 to 3.0 µm; x is the rectangle's left edge. All other metal from li1 to metal 5 is obstruction: route nothing over the core.
+The core is 934.0 × 391.6 µm (0.366 mm²), LEF class BLOCK, with its origin at the lower left corner. Every pin is a metal-5 rectangle 1.6 µm wide on the bottom edge, from y = 0 to 3.0 µm; x is the rectangle's left edge. All other metal from li1 to metal 5 is obstruction: route nothing over the core.
 
 | Pin | Side, metal | x (µm) | Direction | Connect to |
 |---|---|---|---|---|
@@ -223,7 +223,7 @@ Each block is drawn by its own gdstk script, and layout/core.py places and wires
 | ibias | layout/ibias.py | 126 × 108 µm | 13,605 µm² | 918 fF |
 | clkgen | layout/clkgen.py | 76 × 50 µm | 3,801 µm² | 351 fF |
 | seqbuf | layout/seqbuf.py | 16 × 26 µm | 410 µm² | 25 fF |
-| core | layout/core.py | 936 × 392 µm | 366,563 µm² | 7,364 fF, the blocks' own included |
+| core | layout/core.py | 934 × 392 µm | 365,780 µm² | 7,367 fF, the blocks' own included |
 
 ![Layout of int1](int1_layout.png)
 
