@@ -30,7 +30,7 @@ The core's pins, how a chip places the core and the sequencer, the operating rul
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 7c65344 (66 minutes, 184.9 CPU-minutes): `signoff run` ended in SIGNOFF PASS on all nine configurations, signoff/iglarn.toml, core.toml and one for each block. In every transistor run of iglarn.toml each block is simulated from the extraction of its layout, with identical parallel transistors merged; core.toml simulates the core's one flat extraction, wiring between the blocks included. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one.
+Figures from `.ci/run` on a clean clone of commit 11f876f (91 minutes, 264.3 CPU-minutes; the same figures as a run of commit 7c65344 that took 66 minutes and 184.9 CPU-minutes): `signoff run` ended in SIGNOFF PASS on all nine configurations, signoff/iglarn.toml, core.toml and one for each block. In every transistor run of iglarn.toml each block is simulated from the extraction of its layout, with identical parallel transistors merged; core.toml simulates the core's one flat extraction, wiring between the blocks included. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one.
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
@@ -70,7 +70,7 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the sequencer, the layouts and their extractions, runs the sine bench (64 minutes in the last CI run) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
+| `make` | Builds the sequencer, the layouts and their extractions, runs the sine bench (64 and 88 minutes in the last two CI runs) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
 | `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, core.toml and one a block) with signoff's default cores, the block configurations beside iglarn.toml at nice 10; it prints each verdict again with its configuration's wall time |
 | `make layout` | Draws every block into build/gds/, then the core (build/gds/core.gds) and its LEF (build/lef/core.lef); `make layout-int2` draws one block; `make layout-plot` also plots each block and the core to doc/BLOCK_layout.png |
 | `make extract` | Extracts each drawn block with `signoff extract` into build/extracted/ and merges its identical parallel transistors into build/merged/, the netlists that iglarn.toml's benches simulate; then extracts the core, flat, into build/extracted/core.spice |

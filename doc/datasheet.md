@@ -69,7 +69,7 @@ The wakeup bench at tt in the CI run below (every block extracted): en rises at 
 
 ## Results
 
-From `signoff run` on every configuration in signoff/ in `.ci/run` on a clean clone of commit 7c65344 (66 minutes of wall time and 184.9 CPU-minutes on this machine's 8 cores; every configuration SIGNOFF PASS). Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: the macro's transistors with every block extracted and merged (signoff/iglarn.toml), a drawn block's extraction in its own configuration, the core's flat extraction (signoff/core.toml), an OTA placed from its schematic, the model, the RTL in Icarus, or the flow's routed netlist.
+From `signoff run` on every configuration in signoff/ in `.ci/run` on a clean clone of commit 11f876f (91 minutes of wall time and 264.3 CPU-minutes on this machine's 8 cores; every configuration SIGNOFF PASS). An earlier clean-clone run of commit 7c65344, with the same circuits and benches (the core then carried a second 81/53 mark over the buffers), gave the same figure in every row in 66 minutes and 184.9 CPU-minutes. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: the macro's transistors with every block extracted and merged (signoff/iglarn.toml), a drawn block's extraction in its own configuration, the core's flat extraction (signoff/core.toml), an OTA placed from its schematic, the model, the RTL in Icarus, or the flow's routed netlist.
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
@@ -132,7 +132,7 @@ The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V a
 
 With en low, clkgen holds ph1 and ph1d high and ph2, ph2d and phc low, so every switch to vcm that ph1 drives holds its plate at vcm. Each OTA's first-stage outputs are clamped to vdda, so M6 is off, and its M7 gates are joined to both outputs, so that M7 takes what the low-Vt M6 units still leak and the outputs sit at about 0.4 V, below every switch to vcm. A cold start and a macro powered down after running settle to the same currents.
 
-The powerdown bench prints every pin's current in both power-down states at 85 C, positive where your supply or source delivers it. At ff_hot (the CI run, every block extracted):
+The powerdown bench prints every pin's current in both power-down states at 85 C, positive where your supply or source delivers it. At ff_hot (the CI runs, every block extracted):
 
 | Pin | After a cold start | After running |
 |---|---|---|
@@ -259,16 +259,16 @@ Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol
 
 The benches simulate each drawn block's extraction with its identical parallel transistors merged (`make extract`): one instance with m and mult equal to the count, each device's geometry kept, and the dummies with all terminals on one net dropped. Against Magic's netlists this gives the same settling at four corners within 0.02% and the same density run, and a cycle costs 21% less (design notes, Run time).
 
-signoff starts a configuration's runs in the order of its limits' rows, which list main_tt first and the density rows next, so the sine record starts at once; `make test` runs every configuration with signoff's default cores, the block configurations and the core's at nice 10. Run times in the last CI run (`.ci/run` on a clean clone of commit 7c65344, 8 cores), each from its run folder's first file to its last:
+signoff starts a configuration's runs in the order of its limits' rows, which list main_tt first and the density rows next, so the sine record starts at once; `make test` runs every configuration with signoff's default cores, the block configurations and the core's at nice 10. Run times in the last two CI runs (`.ci/run` on clean clones of commits 7c65344 and 11f876f, 8 cores), each from its run folder's first file to its last; the host ran the second about 40% slower:
 
-| Bench | Corners and samples | Time a run in the CI run |
+| Bench | Corners and samples | Time a run, 7c65344; 11f876f |
 |---|---|---|
-| sine (2048 cycles after valid) | tt | 63.9 minutes (3817 s of ngspice analysis) |
-| density (231 cycles, with the model at the corners) | 4 corners and 5 mismatch samples | 10.6 to 11.3 minutes at the corners, 7.1 to 11.6 at the samples |
-| power, wakeup, cmstep, powerdown | tt; 4 corners; 4 corners; 4 corners at 85 C | 3.2, 1.6 to 1.8, 1.5 to 1.7 and 0.5 to 0.7 minutes |
-| core's wake-up (signoff/core.toml, flat extraction, 56 µs) | 4 corners | 11.5 to 12.4 minutes at nice 10 beside the records; 59 s alone at ss_cold |
-| int1's step (signoff/int1.toml) | 4 corners | 11.3 to 11.7 minutes at nice 10 beside the records |
+| sine (2048 cycles after valid) | tt | 63.9 minutes (3817 s of ngspice analysis); 88.2 minutes (5292 s) |
+| density (231 cycles, with the model at the corners) | 4 corners and 5 mismatch samples | 7.1 to 11.6 minutes; 13.6 to 14.7 minutes |
+| power, wakeup, cmstep, powerdown | tt; 4 corners; 4 corners; 4 corners at 85 C | 3.2, 1.6 to 1.8, 1.5 to 1.7 and 0.5 to 0.7 minutes, in the first |
+| core's wake-up (signoff/core.toml, flat extraction, 56 µs) | 4 corners | 11.5 to 12.4 minutes; 13.8 to 15.1 minutes, at nice 10 beside the records (59 s alone at ss_cold) |
+| int1's step (signoff/int1.toml) | 4 corners | 11.3 to 11.7 minutes at nice 10 beside the records, in the first |
 
 The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time). Two causes were measured: the machine (the review's machine ran the landed deck's 40-cycle window in 47.7 s of CPU, this one in 80 to 84 s), and the extractions, which made a cycle 21% dearer when int2, the comparator and the DAC were drawn (401 s against 331 s for the density run on the review's machine) until their parallel devices were merged. With every block drawn and merged the 40-cycle window takes 50.9 s of ngspice analysis at tt alone (`make cycles`), against 61.5 s with the signal path alone drawn.
 
-The last CI run took 66 minutes of wall time on this machine's 8 cores and 184.9 CPU-minutes, within the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn. All nine configurations ended in SIGNOFF PASS, with every planted fault caught.
+The last CI run took 91 minutes of wall time (make test 90) on this machine's 8 cores and 264.3 CPU-minutes: within the plan's 280 CPU-minutes with every block and the core drawn, and a minute over its 90 minutes, which stays on the pending list as ci_wall_time. The run before, of the same circuits and benches, took 66 minutes and 184.9 CPU-minutes. All nine configurations ended in SIGNOFF PASS in both, with every planted fault caught.

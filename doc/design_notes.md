@@ -71,7 +71,7 @@ A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This mac
 
 ## Budget
 
-Counted from the last CI run (`.ci/run` on a clean clone of commit 7c65344 with an empty HOME, this machine's 8 cores), the first with every block and the core drawn. It took 66 minutes of wall time and 184.9 CPU-minutes, against the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn; all nine configurations ended in SIGNOFF PASS. Count the next change against these lines. The two runs before, with the signal path alone drawn, took 66 and 54 minutes and 179.6 and 155.3 CPU-minutes: the same machine's speed varies by about a fifth between runs.
+Counted from the first CI run with every block and the core drawn (`.ci/run` on a clean clone of commit 7c65344 with an empty HOME, this machine's 8 cores). It took 66 minutes of wall time and 184.9 CPU-minutes, against the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn; all nine configurations ended in SIGNOFF PASS. The next run, of commit 11f876f (the same circuits and benches; the layout scripts' command line shared, and the core's second 81/53 mark removed), gave the same figure in every row but took 91 minutes and 264.3 CPU-minutes: the host ran its records about 40% slower (sine 88.2 minutes, 5292 s of ngspice analysis; density 13.6 to 14.7 minutes a record; core's wake-ups 13.8 to 15.1 minutes; iglarn.toml 90 min 18 s, core.toml 18 min 14 s, int1.toml 15 min 30 s, the other blocks 1 min 21 s to 3 min 35 s; iglarn's faults 102 s, core's fault 117 s). That run is a minute over the wall-time budget, which stays pending as ci_wall_time. The table holds the first run; count the next change against both. The two runs before, with the signal path alone drawn, took 66 and 54 minutes and 179.6 and 155.3 CPU-minutes: the same machine's speed varies by about a fifth between runs.
 
 | Part | Wall time | Note |
 |---|---|---|
