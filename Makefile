@@ -39,8 +39,8 @@ sine: rtl extract
 	$(PYTHON) benches/post/plot_spectrum.py build/sine/spec/sine/$(CORNER) doc/spectrum_$(CORNER).png build/model/spec/model/$(CORNER)
 
 # Extract each drawn block through its own configuration, whose netlist is Magic's, and merge its
-# identical parallel transistors for signoff/iglarn.toml's benches; then the core, flat, into
-# build/extracted/core.spice
+# identical parallel transistors and capacitor units for signoff/iglarn.toml's benches; then the
+# core, flat, into build/extracted/core.spice
 extract: layout
 	for block in $(DRAWN); do \
 	  signoff extract signoff/$$block.toml $$block && \
@@ -52,22 +52,21 @@ extract: layout
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
 BLOCKS := $(filter-out $(CONFIG),$(CONFIGS))
 
-# signoff/iglarn.toml runs with signoff's default cores; the block configurations, which take
-# minutes, run beside it at nice 10. Each line is tagged with its configuration's name, and each
-# verdict is printed again at the end with its wall time.
+# Each configuration runs with signoff's default cores: signoff/iglarn.toml in the background, and
+# the block configurations, which take minutes, one after another beside it. Each line is tagged
+# with its configuration's name, and each verdict is printed again at the end with its wall time.
 test: rtl layout extract
 	$(PYTHON) -m pytest -q tests
 	mkdir -p build/logs
-	runs=""; \
-	for config in $(CONFIG) $(BLOCKS); do \
-	  name=$$(basename $$config .toml); priority=10; [ $$config = $(CONFIG) ] && priority=0; \
-	  echo "make: signoff run $$config at nice $$priority"; \
-	  ( set -o pipefail; started=$$(date +%s); \
-	    nice -n $$priority signoff run $$config 2>&1 | tee build/logs/$$name.log | sed -u "s/^/[$$name] /"; \
-	    echo $$? > build/logs/$$name.status; echo $$(( $$(date +%s) - started )) > build/logs/$$name.seconds ) & \
-	  runs="$$runs $$!"; \
-	done; \
-	wait $$runs
+	run() { \
+	  name=$$(basename $$1 .toml); echo "make: signoff run $$1"; \
+	  set -o pipefail; started=$$(date +%s); \
+	  signoff run $$1 2>&1 | tee build/logs/$$name.log | sed -u "s/^/[$$name] /"; \
+	  echo $$? > build/logs/$$name.status; echo $$(( $$(date +%s) - started )) > build/logs/$$name.seconds; \
+	}; \
+	run $(CONFIG) & main=$$!; \
+	for config in $(BLOCKS); do run $$config; done; \
+	wait $$main
 	status=0; for config in $(CONFIG) $(BLOCKS); do \
 	  name=$$(basename $$config .toml); seconds=$$(cat build/logs/$$name.seconds); \
 	  echo "make: $$config: $$(tail -n 1 build/logs/$$name.log) (exit $$(cat build/logs/$$name.status)), $$(( seconds / 60 )) min $$(( seconds % 60 )) s of wall time"; \

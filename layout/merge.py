@@ -1,12 +1,15 @@
 """Parallel device merge of an extraction
 
-Magic extracts each finger and dummy as a transistor of its own. Transistors with the same
-terminals, model and every parameter become one instance with m and mult equal to their count:
-m scales the currents and charges exactly, and mult scales the kit's mismatch draw as the group's
-mean. Widths are never summed, because this kit's threshold correction depends on each instance's
-width. Drain and source count as one terminal pair where the two diffusions are equal, and a
-dummy with all four terminals on one net is dropped, since it carries no current or charge.
-Capacitors, resistors and net names pass through unchanged.
+Magic extracts each finger, capacitor unit and dummy as a device of its own. Transistors with the
+same terminals, model and every parameter become one instance with m and mult equal to their
+count: m scales the currents and charges exactly, and mult scales the kit's mismatch draw as the
+group's mean. Widths are never summed, because this kit's threshold correction depends on each
+instance's width. Drain and source count as one terminal pair where the two diffusions are equal,
+and a dummy with all four terminals on one net is dropped, since it carries no current or charge.
+MIM capacitor units with the same plates and size become one instance with m and mf equal to
+their count (mf is the kit's mismatch area factor), and a dummy unit with both plates on one net
+is dropped: each unit is the kit's subcircuit of a capacitor and two resistors, two nodes of the
+matrix. Wire capacitors, resistors and net names pass through unchanged.
 
 usage: python3 layout/merge.py build/extracted/int1.spice build/merged/int1.spice
 """
@@ -15,6 +18,7 @@ import sys
 from pathlib import Path
 
 TRANSISTORS = ("fet_01v8", "fet_01v8_lvt", "fet_01v8_hvt", "fet_g5v0d10v5")
+CAPACITORS = ("cap_mim_m3_1", "cap_mim_m3_2")
 
 
 class MergeError(Exception):
@@ -25,15 +29,30 @@ def is_transistor(words):
     return len(words) >= 6 and words[0][0] in "xX" and words[5].endswith(TRANSISTORS)
 
 
-def key_of(words):
-    """Terminals, model and every parameter of a transistor line, drain and source in a fixed order
-    where their diffusions are equal."""
-    parameters = words[6:]
+def is_capacitor(words):
+    return len(words) >= 4 and words[0][0] in "xX" and words[3].endswith(CAPACITORS)
+
+
+def parameters_of(words, first):
+    """The named parameters of a device line from word first on, refusing a merged line."""
+    parameters = words[first:]
     for word in parameters:
         if "=" not in word:
             raise MergeError(f"{words[0]}: unnamed parameter {word}")
-        if word.split("=")[0].lower() in ("m", "mult"):
+        if word.split("=")[0].lower() in ("m", "mult", "mf"):
             raise MergeError(f"{words[0]}: already has {word}")
+    return parameters
+
+
+def capacitor_key(words):
+    """Plates, model and every parameter of a MIM capacitor line."""
+    return (words[1], words[2], words[3]) + tuple(parameters_of(words, 4))
+
+
+def key_of(words):
+    """Terminals, model and every parameter of a transistor line, drain and source in a fixed order
+    where their diffusions are equal."""
+    parameters = parameters_of(words, 6)
     drain, gate, source, body = words[1:5]
     values = dict(word.lower().split("=", 1) for word in parameters)
     symmetric = values.get("ad") == values.get("as") and values.get("pd") == values.get("ps")
@@ -48,22 +67,30 @@ def is_dummy(words):
 
 
 def merge(text):
-    """The extraction's text with identical parallel transistors merged and dummies dropped, and the
-    count of transistors before and after."""
+    """The extraction's text with identical parallel transistors and capacitor units merged and
+    dummies dropped, and the count of transistors before and after."""
     lines = text.splitlines()
     if any(line.startswith("+") for line in lines):
         raise MergeError("continuation lines are not read")
     groups = {}
-    dummies = set()
+    capacitors = {}
+    dropped = set()
     before = 0
     for index, line in enumerate(lines):
         words = line.split()
+        if is_capacitor(words):
+            key = capacitor_key(words)
+            if words[1] == words[2]:
+                dropped.add(index)
+            else:
+                capacitors.setdefault(key, []).append(index)
+            continue
         if not is_transistor(words):
             continue
         before += 1
         key = key_of(words)
         if is_dummy(words):
-            dummies.add(index)
+            dropped.add(index)
             continue
         groups.setdefault(key, []).append(index)
     if before == 0:
@@ -72,15 +99,16 @@ def merge(text):
         raise MergeError("only dummies")
 
     # Keep the first line of each group, with the group's count
-    first = {members[0]: len(members) for members in groups.values()}
+    first = {members[0]: ("mult", len(members)) for members in groups.values()}
+    first.update({members[0]: ("mf", len(members)) for members in capacitors.values()})
+    grouped = set().union(*groups.values(), *capacitors.values())
     merged = []
     for index, line in enumerate(lines):
-        words = line.split()
-        if not is_transistor(words):
+        if index in first:
+            factor, count = first[index]
+            merged.append(line if count == 1 else f"{line} m={count} {factor}={count}")
+        elif index not in grouped and index not in dropped:
             merged.append(line)
-        elif index in first and index not in dummies:
-            count = first[index]
-            merged.append(line if count == 1 else f"{line} m={count} mult={count}")
     return "\n".join(merged) + "\n", before, len(groups)
 
 
@@ -94,7 +122,7 @@ def main(arguments):
         body, before, after = merge(source.read_text())
     except MergeError as error:
         sys.exit(f"merge: {source}: {error}")
-    header = f"* Generated by layout/merge.py from {source}: identical parallel transistors merged\n"
+    header = f"* Generated by layout/merge.py from {source}: identical parallel transistors and capacitors merged\n"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(header + body)
     print(f"merge: {source.name}: {before} transistors become {after}", flush=True)

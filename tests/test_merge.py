@@ -69,12 +69,40 @@ def test_gate_tied_to_drain_is_no_dummy():
     assert after == 1 and "X0" in text
 
 
-def test_capacitors_and_lone_devices_pass_unchanged():
+def test_wire_capacitors_and_lone_devices_pass_unchanged():
     capacitor = "X5 s f sky130_fd_pr__cap_mim_m3_1 l=15.66 w=15.66"
     wire = "C0 s vssa 1.2f"
-    source = netlist(capacitor, capacitor.replace("X5", "X6"), wire, f"X0 d g s b {FINGER}")
+    source = netlist(capacitor, wire, wire.replace("C0", "C1"), f"X0 d g s b {FINGER}")
     text, _, _ = merge(source)
     assert text == source
+
+
+MIM = "sky130_fd_pr__cap_mim_m3_1 l=15.66 w=15.66"
+
+
+def test_parallel_capacitor_units_become_one_instance():
+    text, _, _ = merge(netlist(f"X0 d g s b {FINGER}", f"X5 s f {MIM}", f"X6 s f {MIM}", f"X7 s f {MIM}"))
+    print(text, flush=True)
+    assert f"X5 s f {MIM} m=3 mf=3" in text
+    assert "X6" not in text and "X7" not in text
+
+
+def test_capacitor_units_of_other_plates_or_size_stay_apart():
+    small = MIM.replace("15.66", "7")
+    text, _, _ = merge(netlist(f"X0 d g s b {FINGER}", f"X5 s f {MIM}", f"X6 f s {MIM}", f"X7 s f {small}"))
+    assert "m=" not in text
+    assert all(name in text for name in ("X5", "X6", "X7"))
+
+
+def test_dummy_capacitor_unit_on_one_net_is_dropped():
+    text, _, _ = merge(netlist(f"X0 d g s b {FINGER}", f"X5 s f {MIM}", f"X6 b b {MIM}", f"X7 b b {MIM}"))
+    assert "X6" not in text and "X7" not in text
+    assert f"X5 s f {MIM}\n" in text
+
+
+def test_merged_capacitor_is_not_merged_again():
+    with pytest.raises(MergeError):
+        merge(netlist(f"X0 d g s b {FINGER}", f"X5 s f {MIM} m=2 mf=2"))
 
 
 def test_netlist_without_transistors_fails():

@@ -43,6 +43,24 @@ def test_capacitors_sum_both_orientations_in_one_subcircuit():
     assert between(found, "t", "s", model) == pytest.approx(2e-15 * 50)
 
 
+def test_capacitors_count_a_merged_group_by_its_m():
+    print("three merged units against three single ones", flush=True)
+    unit = "sky130_fd_pr__cap_mim_m3_1 w=5 l=10"
+    single = NETLIST.replace(".ends block", f"xcs2 t s {unit}\nxcs3 t s {unit}\n.ends block")
+    merged = NETLIST.replace("w=5 l=10", "w=5 l=10 m=3 mf=3")
+    model = (2e-15, 0.15)
+    assert between(capacitors(merged, "block"), "t", "s", model) == pytest.approx(
+        between(capacitors(single, "block"), "t", "s", model))
+    assert between(capacitors(merged, "block"), "t", "s", model) == pytest.approx(3 * 2e-15 * 5.15 * 10.15)
+    assert between(capacitors(merged, "block"), "s", "o", model) == pytest.approx(2 * 2e-15 * 15.15 ** 2)
+
+
+def test_capacitors_fail_on_a_garbled_count():
+    for count in ("m=x", "m=0", "m=2.5"):
+        with pytest.raises(WaveError):
+            capacitors(NETLIST.replace("w=5 l=10", f"w=5 l=10 {count}"), "block")
+
+
 def test_capacitors_fail_on_missing_subcircuit_net_or_size():
     with pytest.raises(WaveError):
         capacitors(NETLIST, "absent")

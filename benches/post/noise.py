@@ -87,22 +87,29 @@ def subcircuit_lines(text, subcircuit):
 
 
 def capacitors(text, subcircuit):
-    """(node, node, w, l) of every MIM in one subcircuit of a netlist."""
+    """(node, node, w, l, count) of every MIM in one subcircuit of a netlist.
+
+    count is the instance's m, which the merged extractions give a group of parallel units.
+    """
     found = []
     for words, line in subcircuit_lines(text, subcircuit):
         if MIM in words:
-            sizes = dict(word.split("=", 1) for word in words if "=" in word)
+            sizes = {key.lower(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
             try:
-                found.append((words[1], words[2], float(sizes["w"]), float(sizes["l"])))
+                count = float(sizes.get("m", "1"))
+                found.append((words[1], words[2], float(sizes["w"]), float(sizes["l"]), count))
             except (KeyError, ValueError, IndexError):
                 raise WaveError(f"{subcircuit}: MIM without w and l: {line.strip()}") from None
+            if count < 1 or count != int(count):
+                raise WaveError(f"{subcircuit}: MIM with a count that is not a whole number: {line.strip()}")
     return found
 
 
 def between(found, first, second, model):
     """Total MIM capacitance between two nets, in either orientation."""
     area, offset = model
-    total = sum(area * (w + offset) * (l + offset) for a, b, w, l in found if {a, b} == {first, second})
+    total = sum(count * area * (w + offset) * (l + offset)
+                for a, b, w, l, count in found if {a, b} == {first, second})
     if total <= 0:
         raise WaveError(f"no MIM between {first} and {second}")
     return total

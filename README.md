@@ -73,7 +73,7 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 | `make` | Builds the sequencer, the layouts and their extractions, runs the sine bench (64 and 88 minutes in the last two CI runs) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
 | `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, core.toml and one a block) with signoff's default cores, the block configurations beside iglarn.toml at nice 10; it prints each verdict again with its configuration's wall time |
 | `make layout` | Draws every block into build/gds/, then the core (build/gds/core.gds) and its LEF (build/lef/core.lef); `make layout-int2` draws one block; `make layout-plot` also plots each block and the core to doc/BLOCK_layout.png |
-| `make extract` | Extracts each drawn block with `signoff extract` into build/extracted/ and merges its identical parallel transistors into build/merged/, the netlists that iglarn.toml's benches simulate; then extracts the core, flat, into build/extracted/core.spice |
+| `make extract` | Extracts each drawn block with `signoff extract` into build/extracted/ and merges its identical parallel transistors and capacitor units into build/merged/, the netlists that iglarn.toml's benches simulate; then extracts the core, flat, into build/extracted/core.spice |
 | `make cycles` | Runs the density deck's first 40 cycles from en at tt alone, outside CI, and prints ngspice's CPU and time-point counts: the cost of a cycle |
 | `make crossings` | Runs each block's shortest bench once at the crossing corners, outside CI, and writes doc/crossings.md |
 | `make logic` | Runs the sequencer's self-checking Icarus bench and its reset test |
