@@ -39,14 +39,15 @@ sine: rtl extract
 	$(PYTHON) benches/post/plot_spectrum.py build/sine/spec/sine/$(CORNER) doc/spectrum_$(CORNER).png build/model/spec/model/$(CORNER)
 
 # Extract each drawn block through its own configuration, whose netlist is Magic's, and merge its
-# identical parallel transistors and capacitor units for signoff/iglarn.toml's benches; then the
-# core, flat, into build/extracted/core.spice
+# identical parallel transistors and capacitor units for the benches; then the core, flat, into
+# build/extracted/core.spice, merged the same way
 extract: layout
 	for block in $(DRAWN); do \
 	  signoff extract signoff/$$block.toml $$block && \
 	  $(PYTHON) layout/merge.py build/extracted/$$block.spice build/merged/$$block.spice || exit 1; \
 	done
-	signoff extract signoff/core.toml core
+	signoff extract signoff/core.toml core -D merged=
+	$(PYTHON) layout/merge.py build/extracted/core.spice build/merged/core.spice
 
 # Run the measurement tests, then every configuration in signoff/ whole
 CONFIGS := $(filter-out %.limits.toml,$(sort $(wildcard signoff/*.toml)))
