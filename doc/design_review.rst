@@ -265,7 +265,7 @@ Review of the drawn signal path
    * - 35
      - CI took 110 of its 120 minutes: signoff starts a configuration's runs in the order of its rows, which put the sine record behind 34 runs, and make test worked round that with 40 slots, nice and a watcher that reniced the record, while four agreement records ran beside nine density records.
      - blocking
-     - main_tt is the first row of the locked limits and the density rows follow it. make test runs signoff with its default cores and no slots, priorities or watchers; the block configurations run beside iglarn.toml at nice 10. The density bench carries the model's agreement, and the agreement bench and its rows are gone.
+     - main_tt is the first row of the locked limits and the density rows follow it. make test runs signoff with its default cores and no slots, priorities or watchers: iglarn.toml in the background and the block configurations one after another beside it, all at one priority (they ran at nice 10 for a time, which was a priority too). The density bench carries the model's agreement, and the agreement bench and its rows are gone.
      - .ci/run's printed wall time per configuration, whole wall time and CPU-minutes; the budget in the design notes
    * - 36
      - Power-down was not at its equilibrium: a cold start at ff_hot and 85 C drew 133 nA from vdda, 79 nA of it out through vcm, and the figure after running was read while charges still moved.
@@ -290,7 +290,7 @@ Review of the drawn signal path
    * - 40
      - Each finger and dummy of an extraction is a device, so every drawn block adds to a cycle; clamping the power-down nodes to a rail would put a rail across every switch to vcm.
      - risk
-     - make extract merges identical parallel transistors into one instance with m and mult equal to the count, keeping each geometry, and drops dummies with all terminals on one net; signoff's extracted key points the macro's benches at the merged netlists. Power-down holds the plates at vcm through the switches that reach it (finding 36).
+     - make extract merges identical parallel transistors into one instance with m and mult equal to the count, keeping each geometry, and drops dummies with all terminals on one net; it merges parallel MIM units the same way (m and mf) and drops dummy units with both plates on one net, and merges the core's flat extraction too. signoff's extracted key points the macro's benches and the core's wake-up row at the merged netlists, and the model counts each MIM instance's m. Power-down holds the plates at vcm through the switches that reach it (finding 36).
      - CPU of a 40-cycle window before and after (design notes, Run time: 21% less); settling at four corners and the density run at tt with and without the merge
    * - 41
      - With iglarn.spice as the core plus the sequencer, the wake-up deck's probes of the DAC gates would not reach their nets in the core's flat extraction.

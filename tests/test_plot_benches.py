@@ -71,3 +71,22 @@ def test_title_names_each_cell_by_its_view_once(tmp_path):
     corner, title = describe_run(folder)
     assert corner == "tt"
     assert "ibias, int1 extracted; seqbuf schematic" in title
+
+
+def test_spectrum_title_names_the_runs_views_and_fails_without_them(tmp_path, monkeypatch):
+    import plot_spectrum
+
+    folder = tmp_path / "sine"
+    folder.mkdir()
+    levels = np.sign(np.sin(2 * np.pi * 3 * np.arange(2048) / 2048) + 0.01)
+    (folder / "bits.txt").write_text("".join("1" if level > 0 else "0" for level in levels))
+    monkeypatch.setattr("sys.argv", ["plot_spectrum.py", str(folder), str(tmp_path / "spectrum.png")])
+    with pytest.raises(SystemExit, match="run.sp: no such file"):
+        plot_spectrum.main()
+    (folder / "run.sp").write_text("* run at ss_hot, 1.7 V, 85 C\n.end\n")
+    (folder / "cells.spice").write_text("* The cells of bench sine\n* int1, extracted by the project\n* int1\n* seqbuf\n")
+    titles = []
+    monkeypatch.setattr(plot_spectrum, "draw", lambda axis, levels, tone, title: titles.append(title) or 80.0)
+    plot_spectrum.main()
+    assert titles[0].startswith("Transistors at ss_hot, int1 extracted; seqbuf schematic\n2048 cycles")
+    assert (tmp_path / "spectrum.png").is_file()

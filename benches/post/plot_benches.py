@@ -26,6 +26,13 @@ def say(text):
 
 def describe_run(folder):
     """Title line naming the bench, the corner and which cells were extracted, from signoff's run files."""
+    corner, conditions, bench, view_text = read_run(folder)
+    run = f"{bench} bench at {corner} ({conditions})"
+    return corner, f"{run}; {view_text}" if len(run) + len(view_text) < 90 else f"{run}\n{view_text}"
+
+
+def read_run(folder):
+    """Corner, conditions, bench and the cells named by their simulated view, from signoff's run files."""
     deck, cells = folder / "run.sp", folder / "cells.spice"
     for path in (deck, cells):
         if not path.is_file():
@@ -49,9 +56,7 @@ def describe_run(folder):
         views.append(", ".join(extracted) + " extracted")
     if schematic:
         views.append(", ".join(schematic) + " schematic")
-    run = f"{bench} bench at {corner} ({conditions})"
-    view_text = "; ".join(views)
-    return corner, f"{run}; {view_text}" if len(run) + len(view_text) < 90 else f"{run}\n{view_text}"
+    return corner, conditions, bench, "; ".join(views)
 
 
 def reported(folder, name):

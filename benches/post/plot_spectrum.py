@@ -9,8 +9,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from plot_benches import read_run
 from sine import BAND_HZ, CLOCK_HZ, TONE_HZ
 from spectrum import spectrum_db, sqdr_db
+from waves import WaveError
 
 ROOT = Path(__file__).resolve().parents[2]
 MODEL_SEED = 1
@@ -59,14 +61,18 @@ def main():
         sys.exit("usage: plot_spectrum.py SINE_RUN_FOLDER OUTPUT_PNG [MODEL_RUN_FOLDER]")
     folder, output = Path(sys.argv[1]), Path(sys.argv[2])
     levels = transistor_levels(folder)
-    print(f"plotting {len(levels)} transistor bits", flush=True)
+    try:
+        corner, _, _, views = read_run(folder)
+    except WaveError as error:
+        sys.exit(f"plot_spectrum: {error}")
+    print(f"plotting {len(levels)} transistor bits at {corner}: {views}", flush=True)
 
     # Draw transistors, and the model beside them
     panels = 2 if len(sys.argv) == 4 else 1
     fig, axes = plt.subplots(1, panels, figsize=(6.4 * panels / 1.4 if panels == 2 else 6.4, 3.6), dpi=100,
                              sharey=True, squeeze=False)
     figure_db = draw(axes[0][0], levels, TONE_HZ,
-                     f"Transistors at tt, signal path extracted\n{len(levels)} cycles, devices silent, SQDR")
+                     f"Transistors at {corner}, {views}\n{len(levels)} cycles, devices silent, SQDR")
     axes[0][0].set_ylabel("dBFS (Blackman-Harris)")
     print(f"transistors: SQDR {figure_db:.1f} dB", flush=True)
     if panels == 2:

@@ -30,13 +30,13 @@ The core's pins, how a chip places the core and the sequencer, the operating rul
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 11f876f (91 minutes, 264.3 CPU-minutes; the same figures as a run of commit 7c65344 that took 66 minutes and 184.9 CPU-minutes): `signoff run` ended in SIGNOFF PASS on all nine configurations, signoff/iglarn.toml, core.toml and one for each block. In every transistor run of iglarn.toml each block is simulated from the extraction of its layout, with identical parallel transistors merged; core.toml simulates the core's one flat extraction, wiring between the blocks included. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one.
+Figures from `.ci/run` on a clean clone of commit 4aabb93 (73 minutes, 224.5 CPU-minutes): `signoff run` ended in SIGNOFF PASS on all nine configurations, signoff/iglarn.toml, core.toml and one for each block. In every transistor run of iglarn.toml each block is simulated from the extraction of its layout, with identical parallel transistors and MIM units merged; core.toml simulates the core's one flat extraction, wiring between the blocks included, merged the same way. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one.
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
 | sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, kT/C and OTA noise (estimated from .noise) | ≥ 70 dB | 80.9 dB | ss_hot | model |
 | model_agreement | Model's ones density against the transistors' at +0.5 FS, in the density run | ≤ 0.01 | 0.005 | tt, ss_hot, ff_hot | model, transistors |
-| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 89.9 dB | tt | transistors |
+| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 88.3 dB | tt | transistors |
 | active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.9 µW | tt | transistors |
 | powerdown_current | Analog-rail current with en low, clock running, cold start and after running | ≤ 200 nA | 147.8 nA | ff_hot at 85 C | transistors |
 | powerdown_vcm | vcm-pin current in the same runs | ≤ 10 nA | 2.5 nA | ss_cold at 85 C | transistors |
@@ -71,7 +71,7 @@ On a fresh machine, `bash .ci/run` installs what the project uses and runs `make
 | Command | What it does |
 |---|---|
 | `make` | Builds the sequencer, the layouts and their extractions, runs the sine bench (64 and 88 minutes in the last two CI runs) and the model bench at tt, and plots both spectra to doc/spectrum_tt.png |
-| `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, core.toml and one a block) with signoff's default cores, the block configurations beside iglarn.toml at nice 10; it prints each verdict again with its configuration's wall time |
+| `make test` | Runs the tests of the measurement code, then `signoff run` whole on every configuration in signoff/ (iglarn.toml, core.toml and one a block) with signoff's default cores, iglarn.toml in the background and the block configurations one after another beside it; it prints each verdict again with its configuration's wall time |
 | `make layout` | Draws every block into build/gds/, then the core (build/gds/core.gds) and its LEF (build/lef/core.lef); `make layout-int2` draws one block; `make layout-plot` also plots each block and the core to doc/BLOCK_layout.png |
 | `make extract` | Extracts each drawn block with `signoff extract` into build/extracted/ and merges its identical parallel transistors and capacitor units into build/merged/, the netlists that iglarn.toml's benches simulate; then extracts the core, flat, into build/extracted/core.spice |
 | `make cycles` | Runs the density deck's first 40 cycles from en at tt alone, outside CI, and prints ngspice's CPU and time-point counts: the cost of a cycle |

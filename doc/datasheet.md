@@ -69,14 +69,14 @@ The wakeup bench at tt in the CI run below (every block extracted): en rises at 
 
 ## Results
 
-From `signoff run` on every configuration in signoff/ in `.ci/run` on a clean clone of commit 11f876f (91 minutes of wall time and 264.3 CPU-minutes on this machine's 8 cores; every configuration SIGNOFF PASS). An earlier clean-clone run of commit 7c65344, with the same circuits and benches (the core then carried a second 81/53 mark over the buffers), gave the same figure in every row in 66 minutes and 184.9 CPU-minutes. Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: the macro's transistors with every block extracted and merged (signoff/iglarn.toml), a drawn block's extraction in its own configuration, the core's flat extraction (signoff/core.toml), an OTA placed from its schematic, the model, the RTL in Icarus, or the flow's routed netlist.
+From `signoff run` on every configuration in signoff/ in `.ci/run` on a clean clone of commit 4aabb93 (73 minutes of wall time and 224.5 CPU-minutes on this machine's 8 cores; every configuration SIGNOFF PASS). The two runs before it, of commits 7c65344 and 11f876f with the MIM units and the core's flat extraction unmerged, gave the same figure in every row but main_tt (89.9 dB there: the loop is chaotic, so any change in the numbers gives another bit pattern) and the density samples' range (0.745 to 0.750 there: the merged MIM groups draw one mismatch a group). Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: the macro's transistors with every block extracted and merged (signoff/iglarn.toml), a drawn block's extraction in its own configuration, the core's flat extraction, merged (signoff/core.toml), an OTA placed from its schematic, the model, the RTL in Icarus, or the flow's routed netlist.
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
 | sndr | SNDR at -6 dBFS in 1 kHz, 2^16 samples, with kT/C and OTA noise | ≥ 70 dB | 80.9 dB | ss_hot | model |
 | sndr_stretch | The same, stretch row | ≥ 80 dB | 80.9 dB, met | ss_hot | model |
 | model_agreement | Model's ones density against the transistors', +0.5 FS, same run and window (density bench) | ≤ 0.01 | 0.005 | tt, ss_hot, ff_hot | model and transistors |
-| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 89.9 dB | tt | transistors |
+| main_tt | SQDR at -6 dBFS, 250 Hz, 1 kHz band, 2048 cycles, devices noiseless | ≥ 70 dB | 88.3 dB | tt | transistors |
 | active_power | Power from the analog rail and references, running | ≤ 30 µW | 21.9 µW | tt | transistors |
 | powerdown_current | Analog-rail current with en low, clock running, the worse of a cold start and a running macro powered down | ≤ 200 nA | 147.8 nA | ff_hot at 85 C | transistors |
 | powerdown_vddd | Logic-rail current in the same runs, the larger magnitude | ≤ 10 nA | 0.05 nA | ff_hot at 85 C | transistors |
@@ -96,7 +96,7 @@ From `signoff run` on every configuration in signoff/ in `.ci/run` on a clean cl
 | settling | int1 0.4 V differential step to 0.1%, against the value it settles to in a held ph2, in the macro's configuration | ≤ 1.7 µs | 1.23 µs | ss_cold | extracted |
 | settling_drawn | The same step, in int1's own configuration (signoff/int1.toml) | ≤ 1.7 µs | 1.23 µs | ss_cold | extracted |
 | ones_density | Ones density at +0.5 FS, 200 cycles | 0.73 to 0.77 | 0.745 to 0.750 | every corner | transistors |
-| ones_density_mismatch | The same under mismatch, 5 samples | 0.73 to 0.77 | 0.745 to 0.750 | tt | transistors |
+| ones_density_mismatch | The same under mismatch, 5 samples | 0.73 to 0.77 | 0.745 to 0.755 | tt | transistors |
 | decision_1mv | comp with its clock generator and the DAC: time from phc rising to the held bit at ±1 mV, each decision changing the bit (signoff/comp.toml) | ≤ 8 ns | 6.5 ns | ss_cold | extracted comp |
 | plate_settling | refsw: a bottom plate settled to 0.1% of a 0.8 V reference step, from ph2d rising (signoff/refsw.toml) | ≤ 40 ns | 13.5 ns | ss_hot | extracted refsw |
 | phase_gap | clkgen on its measured switch-gate loads: least of ph1d falling to ph2 rising, ph2d falling to ph1 rising and phc falling to ph1 rising (signoff/clkgen.toml) | ≥ 10 ns | 14.6 ns | ff_hot | extracted clkgen |
@@ -257,18 +257,18 @@ seqbuf: the two NMOS in a vssd tap ring and the two PMOS above them in a vddd n-
 
 Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol of 1 that XSPICE sets, and a 200 ns largest step. Do not loosen them: every looser setting tried made the comparator decide against v2 (see the design notes, Run time). The sine, density and power runs check every decision and fail on any decision against v2 beyond 30 mV.
 
-The benches simulate each drawn block's extraction with its identical parallel transistors merged (`make extract`): one instance with m and mult equal to the count, each device's geometry kept, and the dummies with all terminals on one net dropped. Against Magic's netlists this gives the same settling at four corners within 0.02% and the same density run, and a cycle costs 21% less (design notes, Run time).
+The benches simulate each drawn block's extraction with its identical parallel transistors and MIM units merged (`make extract`): one instance with m and mult (m and mf for a MIM) equal to the count, each device's geometry kept, and the dummies with all terminals on one net dropped. The core's wake-up row simulates its flat extraction merged the same way. Against Magic's netlists this gives the same settling at four corners within 0.02%, the same density run and the same wake-up, and a cycle costs 21% less for the transistors and another 5.8% for the MIM units (design notes, Run time).
 
-signoff starts a configuration's runs in the order of its limits' rows, which list main_tt first and the density rows next, so the sine record starts at once; `make test` runs every configuration with signoff's default cores, the block configurations and the core's at nice 10. Run times in the last two CI runs (`.ci/run` on clean clones of commits 7c65344 and 11f876f, 8 cores), each from its run folder's first file to its last; the host ran the second about 40% slower:
+signoff starts a configuration's runs in the order of its limits' rows, which list main_tt first and the density rows next, so the sine record starts at once; `make test` runs iglarn.toml in the background and the block configurations one after another beside it, each with signoff's default cores and all at one priority. Run times in the last CI run (`.ci/run` on a clean clone of commit 4aabb93, 8 cores), each from its run folder's first file to its last, and in the two before it (commits 7c65344 and 11f876f, the MIM units and the core unmerged, the block configurations at nice 10):
 
-| Bench | Corners and samples | Time a run, 7c65344; 11f876f |
-|---|---|---|
-| sine (2048 cycles after valid) | tt | 63.9 minutes (3817 s of ngspice analysis); 88.2 minutes (5292 s) |
-| density (231 cycles, with the model at the corners) | 4 corners and 5 mismatch samples | 7.1 to 11.6 minutes; 13.6 to 14.7 minutes |
-| power, wakeup, cmstep, powerdown | tt; 4 corners; 4 corners; 4 corners at 85 C | 3.2, 1.6 to 1.8, 1.5 to 1.7 and 0.5 to 0.7 minutes, in the first |
-| core's wake-up (signoff/core.toml, flat extraction, 56 µs) | 4 corners | 11.5 to 12.4 minutes; 13.8 to 15.1 minutes, at nice 10 beside the records (59 s alone at ss_cold) |
-| int1's step (signoff/int1.toml) | 4 corners | 11.3 to 11.7 minutes at nice 10 beside the records, in the first |
+| Bench | Corners and samples | Time a run, 4aabb93 | Time a run, 7c65344; 11f876f |
+|---|---|---|---|
+| sine (2048 cycles after valid) | tt | 71.5 minutes (4276 s of ngspice analysis) | 63.9 minutes (3817 s); 88.2 minutes (5292 s) |
+| density (231 cycles, with the model at the corners) | 4 corners and 5 mismatch samples | 9.5 to 14.3 minutes | 7.1 to 11.6 minutes; 13.6 to 14.7 minutes |
+| power, wakeup, cmstep, powerdown | tt; 4 corners; 4 corners; 4 corners at 85 C | 4.7, 2.6 to 2.9, 2.0 to 2.3 and 0.9 to 1.0 minutes | 3.2, 1.6 to 1.8, 1.5 to 1.7 and 0.5 to 0.7 minutes, in the first |
+| core's wake-up (signoff/core.toml, flat extraction, 56 µs) | 4 corners | 76 s together (44 s alone at ss_cold) | 11.5 to 12.4 minutes; 13.8 to 15.1 minutes, at nice 10 (59 s alone at ss_cold) |
+| int1's step (signoff/int1.toml) | 4 corners | 147 s together | 11.3 to 11.7 minutes at nice 10, in the first |
 
-The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time). Two causes were measured: the machine (the review's machine ran the landed deck's 40-cycle window in 47.7 s of CPU, this one in 80 to 84 s), and the extractions, which made a cycle 21% dearer when int2, the comparator and the DAC were drawn (401 s against 331 s for the density run on the review's machine) until their parallel devices were merged. With every block drawn and merged the 40-cycle window takes 50.9 s of ngspice analysis at tt alone (`make cycles`), against 61.5 s with the signal path alone drawn.
+The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time). Two causes were measured: the machine (the review's machine ran the landed deck's 40-cycle window in 47.7 s of CPU, this one in 80 to 84 s, and this machine's own speed moves by half between runs), and the extractions, which made a cycle 21% dearer when int2, the comparator and the DAC were drawn (401 s against 331 s for the density run on the review's machine) until their parallel devices were merged. With every block drawn and its transistors merged the 40-cycle window took 50.9 s of ngspice analysis at tt alone (`make cycles`), against 61.5 s with the signal path alone drawn.
 
-The last CI run took 91 minutes of wall time (make test 90) on this machine's 8 cores and 264.3 CPU-minutes: within the plan's 280 CPU-minutes with every block and the core drawn, and a minute over its 90 minutes, which stays on the pending list as ci_wall_time. The run before, of the same circuits and benches, took 66 minutes and 184.9 CPU-minutes. All nine configurations ended in SIGNOFF PASS in both, with every planted fault caught.
+The last CI run took 73 minutes of wall time on this machine's 8 cores and 224.5 CPU-minutes, within the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn. The two before it took 66 and 91 minutes and 184.9 and 264.3 CPU-minutes. All nine configurations ended in SIGNOFF PASS in all three, with every planted fault caught.

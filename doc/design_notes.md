@@ -50,7 +50,7 @@ The replica bench (`benches/replica.sp`, ph2 held) was run at every corner befor
 
 **This machine runs a cycle 1.7 times slower.** The density deck as it stood before these changes (61 cycles at tt, int1 extracted) took 131 s on one core here against 78 s in the review of the finished specification, so every CPU figure from earlier runs grows by that factor. The changes of the DAC and the comparator's clock add 10% (144 s): the comparator's pulse now ends on an edge of its own.
 
-**The sine record started last.** With the sine bench listed first in signoff/iglarn.toml, a whole run on this machine still started power, powerdown, wakeup, startup, loopgain, cmstep, step and the nine density records first, and had not started the sine record 25 minutes in: signoff takes the runs in the order of the included limits' rows, where main_tt comes after the density rows. At that pace the run would have ended after about two hours. With a slot for every run (`signoff run -j 40`) the record started at once, but 22 minutes in it had run 6.9 CPU-minutes, sharing 8 cores with 14 other records. `make test` now runs every configuration at nice 10 and sets the sine record's ngspice back to nice 0, so that it keeps a core while the shorter runs share the rest. In the first such run the 231-cycle density and agreement records, 15 of them sharing 7 cores, passed signoff's default 30 minutes a run and were stopped; every bench but the sine now has 60.
+**The sine record started last.** With the sine bench listed first in signoff/iglarn.toml, a whole run on this machine still started power, powerdown, wakeup, startup, loopgain, cmstep, step and the nine density records first, and had not started the sine record 25 minutes in: signoff takes the runs in the order of the included limits' rows, where main_tt comes after the density rows. At that pace the run would have ended after about two hours. With a slot for every run (`signoff run -j 40`) the record started at once, but 22 minutes in it had run 6.9 CPU-minutes, sharing 8 cores with 14 other records. `make test` then ran every configuration at nice 10 and set the sine record's ngspice back to nice 0, so that it kept a core while the shorter runs shared the rest (both removed since, see below). In the first such run the 231-cycle density and agreement records, 15 of them sharing 7 cores, passed signoff's default 30 minutes a run and were stopped; every bench but the sine now has 60.
 
 **Drawing int2, comp and refsw made a cycle 21% dearer.** In the review of the drawn signal path the 231-cycle density deck took 401 s of CPU alone against 331 s for the previous landing's deck on the same machine: the four extractions hold 292 transistors, one for each finger and dummy, where the schematics evaluate about 200, and device evaluation is about two thirds of a run. `make extract` now merges each extraction's identical parallel transistors (same terminals, model and every parameter, drain and source swapped where their diffusions are equal) into one instance with m and mult equal to the count, and drops the dummies whose four terminals sit on one net; signoff's extracted key points iglarn.toml's benches at build/merged/. The drawn blocks' 292 transistors become 213 (int1 123 to 71, int2 93 to 79, comp 36 to 31, refsw 40 to 32), 298 in the macro with ibias, clkgen and seqbuf. After the power-down repair below, 298 drawn transistors become 219. Summing widths instead would be wrong: this kit's threshold correction depends on each instance's width. Checked on this machine with `signoff sim`, Magic's netlist against the merged one: int1's settling (step bench) 0.82101 against 0.82088 µs at tt, 1.2287 against 1.2288 µs at ss_cold, and equal at ss_hot (0.808 µs) and ff_hot (0.53749 µs); the density run at tt gives 0.750 both, v2 at the 222 decisions after release within 0.038 mV, and no decision differs; signoff's match of each merged netlist to its schematic passes.
 
@@ -65,34 +65,44 @@ A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This mac
 
 **The rejected time points come from the edges.** A run through libngspice that logged every step (tt, the same 40 cycles, merged netlists before the dummies were dropped) gave 12,621 accepted and 4,683 rejected points: 4,678 rejections by truncation error and 5 Newton failures in the comparator's latch. About ten edge groups a cycle (the clock, ph2 and ph2d falling, the DAC opening, phc and the StrongARM, the SR latch, phc's end, ph1 and ph1d, dout, the DAC closing with ph2 and ph2d rising) each take about 25 accepted and 11 rejected points: the step doubles into the edge and 5 to 12 rejections bring it down to 50 to 100 ps. The quiet rest of the cycle takes 56 accepted and 6 rejected points. Every group carries a function, so none was removed. Tried and not taken, by their counts over the same window: ending phc on free1 (3.1% fewer iterations; it leaves the StrongARM latched longer, which flipped bits before), 0.5 ns clock edges (0.3%), a 1 µs largest step (2.2%; v2 moved by 0.11 mV), method=gear (25% more), and a source that only places breakpoints before the edges (4 to 6%, but the edges move by nanoseconds between corners).
 
-**Slots and a watcher only hid the run order.** The entry above ran 14 records of 231 to 2,081 cycles on 8 cores, at the cost of 40 slots a configuration, nice and a process that reniced the record; CI then took 110 of its 120 minutes. The locked limits now list main_tt first and the density rows next, so signoff starts the longest records at once on any number of cores; `make test` runs each configuration with signoff's default cores, iglarn.toml at nice 0 and the block configurations beside it at nice 10, and every bench but the sine keeps signoff's 30 minutes. The model's agreement rides on the density record, which removes four 231-cycle records.
+**Slots and a watcher only hid the run order.** The entry above ran 14 records of 231 to 2,081 cycles on 8 cores, at the cost of 40 slots a configuration, nice and a process that reniced the record; CI then took 110 of its 120 minutes. The locked limits now list main_tt first and the density rows next, so signoff starts the longest records at once on any number of cores; `make test` runs each configuration with signoff's default cores (for a time with the block configurations at nice 10, until the next entry), and every bench but the sine keeps signoff's 30 minutes. The model's agreement rides on the density record, which removes four 231-cycle records.
+
+**The block configurations ran at a priority.** `make test` ran every block configuration at nice 10 beside iglarn.toml, so that the sine record kept its core; the plan allows no slots, priorities or watchers (design review, finding 35). They now run one after another beside iglarn.toml, all at one priority, so at most one block configuration's runs share the cores with the records.
+
+**Each MIM unit was simulated on its own.** The merge left capacitors as Magic wrote them, and each unit is the kit's subcircuit of a capacitor and two resistors, two nodes of the matrix: int1 held 60 units, 28 of them dummies with both plates on vssa, and int2 40 with 18 dummies. make extract now merges parallel units with the same plates and size into one instance with m and mf equal to the count (m on a subcircuit scales its capacitor and resistors exactly: the same AC current as eight separate units in a deck that was not kept), and drops the dummies; int1 keeps 12 instances and int2 14. In one pair of 40-cycle windows run side by side at tt, the merged netlists took 61.95 s of ngspice analysis against 65.79 s, 5.8% less, with the same bits. The core's flat extraction is merged the same way (446 transistors become 312, 102 MIM units 28), and its wake-up at ss_cold took 44 s alone against 59 s. Figures against the last CI run: settling at ss_cold 1.23249 µs both, the model at tt 81.6269 dB both, density at tt 0.745 both, wake_up_drawn 33.1625 µs at every corner both. The mismatch samples draw one MIM mismatch a group, as mult does for transistors, so the density samples moved within their band (0.745 to 0.755 against 0.745 to 0.75).
+
+**The model read one unit of each merged MIM group.** The first density run on the merged netlists read Cs1 as 500 fF and Ci1 as 547 fF against 1000 and 4046 fF, and the model's density moved from 0.750 to 0.755: the capacitor reader in `benches/post/noise.py` skipped m. It now multiplies each instance by its m and fails on a count that is not a whole number, with tests of a merged group against the same units written out.
+
+**signoff extract wrote the merged core back.** With core.toml's extracted key pointing at the merged core, `signoff extract` wrote that netlist into build/extracted/core.spice ("extracted by the project"), and the next merge refused its m. The key now reads a [vars] entry, which make extract empties (`-D merged=`) so that Magic's netlist is written first.
+
+**This machine's speed drifts by half within minutes.** The same 40-cycle window on the same netlists took 83.5 s of analysis and, 15 minutes later, 65.8 s, each with one other run beside it; the pair above ran side by side so that both saw the same machine. A 240-cycle window took 1.29 ms an iteration against 1.32 ms for the 40-cycle window beside it, so a long record costs no more a cycle than a short one. `option bypass=0` gave the same 63,171 iterations as the default: ngspice's device bypass does not act in these runs, and no bench sets it.
 
 **d_cosim reports a time behind its own.** Some runs print `XSPICE time is behind vtime` once or twice: Icarus had run to a time point that ngspice then rejected, and it cannot step back. The gaps seen were 30 to 72 ps, under the sequencer's 1 ns time unit, and the 88.5 dB run printed it too.
 
 ## Budget
 
-Counted from the first CI run with every block and the core drawn (`.ci/run` on a clean clone of commit 7c65344 with an empty HOME, this machine's 8 cores). It took 66 minutes of wall time and 184.9 CPU-minutes, against the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn; all nine configurations ended in SIGNOFF PASS. The next run, of commit 11f876f (the same circuits and benches; the layout scripts' command line shared, and the core's second 81/53 mark removed), gave the same figure in every row but took 91 minutes and 264.3 CPU-minutes: the host ran its records about 40% slower (sine 88.2 minutes, 5292 s of ngspice analysis; density 13.6 to 14.7 minutes a record; core's wake-ups 13.8 to 15.1 minutes; iglarn.toml 90 min 18 s, core.toml 18 min 14 s, int1.toml 15 min 30 s, the other blocks 1 min 21 s to 3 min 35 s; iglarn's faults 102 s, core's fault 117 s). That run is a minute over the wall-time budget, which stays pending as ci_wall_time. The table holds the first run; count the next change against both. The two runs before, with the signal path alone drawn, took 66 and 54 minutes and 179.6 and 155.3 CPU-minutes: the same machine's speed varies by about a fifth between runs.
+Counted from the last CI run (`.ci/run` on a clean clone of commit 4aabb93 with an empty HOME, this machine's 8 cores): 73 minutes of wall time and 224.5 CPU-minutes, against the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn; all nine configurations ended in SIGNOFF PASS. The runs before it, of commits 7c65344 and 11f876f (the MIM units and the core then unmerged, and the block configurations at nice 10), took 66 and 91 minutes and 184.9 and 264.3 CPU-minutes with the same figures: this machine's speed moves by half between runs, and this run's density records (12.9 to 14.3 minutes) ran as slowly as those of the 91-minute run (13.6 to 14.7). Count the next change against all three.
 
 | Part | Wall time | Note |
 |---|---|---|
-| install, build, tests, extraction | about 1 minute | before any configuration starts; make extract now also extracts ibias, clkgen, seqbuf and the core (a few seconds each) |
-| signoff/iglarn.toml | 65 min 33 s | the sine record sets it |
-| sine record alone in it | 63.9 minutes | 3817 s of ngspice analysis over 2081 cycles |
-| density records (9) | 10.6 to 11.3 minutes at the corners, 7.1 to 11.6 at the samples | the model at the four corners adds about 20 s each |
-| power, wakeup, cmstep, powerdown | 3.2, 1.6 to 1.8, 1.5 to 1.7, 0.5 to 0.7 minutes a run | from each run folder's first file to its last |
-| iglarn's faults (kick_on_enable_bar, seq_discard_off_by_one, cs2b_sides_halved) | 91 s together | after the sine record, at the end; two of them rebuild every layout and extraction |
-| signoff/core.toml | 14 min 52 s | at nice 10; its four wake-ups 11.5 to 12.4 minutes each beside the records (59 s alone at ss_cold), DRC 185 s, its fault core_v1_crossed 66 s |
-| signoff/int1.toml | 12 min 44 s | at nice 10; its fault rz_well_floating 51 s |
-| signoff/comp.toml | 4 min 15 s | at nice 10 |
-| signoff/int2.toml | 3 min 13 s | at nice 10 |
-| signoff/ibias.toml | 2 min 13 s | at nice 10 |
-| signoff/clkgen.toml | 1 min 59 s | at nice 10 |
-| signoff/refsw.toml | 1 min 51 s | at nice 10 |
-| signoff/seqbuf.toml | 1 min 41 s | at nice 10 |
+| install, build, tests, extraction | under a minute | before any configuration starts |
+| signoff/iglarn.toml | 72 min 49 s | the sine record sets it |
+| sine record alone in it | 71.5 minutes | 4276 s of ngspice analysis over 2081 cycles (3,303,924 iterations) |
+| density records (9) | 12.9 to 14.3 minutes at the corners and the first three samples, 9.5 to 9.7 at the last two | the model at the four corners adds seconds |
+| power, wakeup, cmstep, powerdown | 4.7, 2.6 to 2.9, 2.0 to 2.3, 0.9 to 1.0 minutes a run | from each run folder's first file to its last |
+| iglarn's faults (kick_on_enable_bar, seq_discard_off_by_one, cs2b_sides_halved) | 74 s together | after the sine record, at the end; two of them rebuild every layout and extraction |
+| signoff/clkgen.toml | 5 s | the block configurations run one after another beside iglarn.toml, in this order |
+| signoff/comp.toml | 22 s | |
+| signoff/core.toml | 1 min 31 s | its four wake-ups 76 s together on the merged flat extraction (44 s alone at ss_cold), DRC 17 s, its fault core_v1_crossed 14 s |
+| signoff/ibias.toml | 11 s | |
+| signoff/int1.toml | 2 min 38 s | its step bench 147 s for four corners beside the records, its fault rz_well_floating 10 s |
+| signoff/int2.toml | 24 s | |
+| signoff/refsw.toml | 15 s | |
+| signoff/seqbuf.toml | 11 s | |
 
-The new rows' benches, alone (`signoff sim` at each corner, and at the crossings): startup_drawn 4 to 5 s a corner, phase_gap 5 to 8 s, delay_rst 2 to 3 s, wake_up_drawn 59 s at ss_cold, its slowest corner, ngspice's load of the kit included.
+The new rows' benches, alone (`signoff sim` at each corner, and at the crossings): startup_drawn 4 to 5 s a corner, phase_gap 5 to 8 s, delay_rst 2 to 3 s, wake_up_drawn 44 s at ss_cold, its slowest corner, ngspice's load of the kit included.
 
-The cost of a cycle on this machine: 50.9 s of ngspice analysis for the 40-cycle window of `make cycles` at tt, with every block drawn and merged, against 61.5 s with the signal path alone drawn. The whole-macro records hold about 4,800 cycles in the run (sine 2,081, density 9 × 231, power 97, wakeup 4 × 56, cmstep 4 × 51, powerdown 4 × 27), about 100 CPU-minutes at that cost alone, and the core's wake-ups 4 × 14 cycles of the flat extraction; the rest of the 184.9 is their loss while every core is busy, the OTA, step, offset and loop-gain decks, the flow, and each configuration's DRC, LVS and extraction. Below about 180 CPU-minutes a 2-core machine would also finish within CI's cut-off; this run is 5 minutes over that, and no run on a 2-core machine was made.
+The cost of a cycle on this machine: 50.9 s of ngspice analysis for the 40-cycle window of `make cycles` at tt with every block drawn and merged (the MIM units unmerged), against 61.5 s with the signal path alone drawn; merging the MIM units took 5.8% off a window (Run time). The whole-macro records hold about 4,800 cycles in the run (sine 2,081, density 9 × 231, power 97, wakeup 4 × 56, cmstep 4 × 51, powerdown 4 × 27) and the core's wake-ups 4 × 14 cycles; the rest of the CPU is their loss while every core is busy, the OTA, step, offset and loop-gain decks, the flow, and each configuration's DRC, LVS and extraction. Below about 180 CPU-minutes a 2-core machine would also finish within CI's cut-off: this run used 44.5 CPU-minutes more, the first of the three 4.9 more, and no run on a 2-core machine was made.
 
 ## Benches
 
@@ -103,6 +113,8 @@ The cost of a cycle on this machine: 50.9 s of ngspice analysis for the 40-cycle
 **The core's wake-up row needed a bench of its own length.** The wakeup deck runs 219.5 µs (a wake-up, the glitch after valid and a second wake-up): 2 minutes 15 s at tt on the core's flat extraction, against the minute a corner that a drawn block's row may take. The core runs benches/wakeup_core.sp instead, the same stimulus and probes for one wake-up and the first running cycles, to 56 µs: 45 s at ff_hot beside other runs. Its post script checks those cycles' decisions as well.
 
 **The plots' titles named each extracted block as a schematic too.** signoff's cells.spice opens each extracted cell with its view and then its bare name, and benches/post/plot_benches.py counted every bare name as a schematic, so the datasheet's plots read "int1, int2, comp, refsw extracted; int1, int2, comp, refsw, ibias, clkgen, seqbuf schematic". A bare name now counts only where the cell was not extracted, with a test on such a file.
+
+**The spectrum plot still said "signal path extracted".** `benches/post/plot_spectrum.py` typed its title, which became wrong once every block was drawn. It now names the corner and each cell's view from the run folder's files, as the other plots do, and fails where they are missing, with a test.
 
 ## Blocks
 
