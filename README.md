@@ -30,7 +30,7 @@ The core's pins, how a chip places the core and the sequencer, the operating rul
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 4aabb93 (73 minutes, 224.5 CPU-minutes): `signoff run` ended in SIGNOFF PASS on all nine configurations, signoff/iglarn.toml, core.toml and one for each block. In every transistor run of iglarn.toml each block is simulated from the extraction of its layout, with identical parallel transistors and MIM units merged; core.toml simulates the core's one flat extraction, wiring between the blocks included, merged the same way. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one.
+Figures from `.ci/run` on a clean clone of commit 1e4688d (76 minutes, 216.0 CPU-minutes; a run of commit 4aabb93, the same circuits and benches, gave the same figures in 73 minutes and 224.5 CPU-minutes): `signoff run` ended in SIGNOFF PASS on all nine configurations, signoff/iglarn.toml, core.toml and one for each block. In every transistor run of iglarn.toml each block is simulated from the extraction of its layout, with identical parallel transistors and MIM units merged; core.toml simulates the core's one flat extraction, wiring between the blocks included, merged the same way. Each figure is the worst over the corners tt, ss_cold, ss_hot and ff_hot unless the row names one.
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|

@@ -17,89 +17,89 @@ The loopgain bench gives int1's margins (pm1 rows) as well as int2's. comp, refs
 
 | Bench | Block | Crossing | Row | Figure | Status | Run |
 |---|---|---|---|---|---|---|
-| startup | ibias | ff_1v7_hot | startup | 0 us | met | 5 s |
-| startup | ibias | ss_1v9_cold | startup | 0 us | met | 5 s |
-| startup | ibias | tt_passives_low | startup | 0 us | met | 4 s |
+| startup | ibias | ff_1v7_hot | startup | 0 us | met | 4 s |
+| startup | ibias | ss_1v9_cold | startup | 0 us | met | 4 s |
+| startup | ibias | tt_passives_low | startup | 0 us | met | 3 s |
 | startup | ibias | tt_passives_high | startup | 0 us | met | 4 s |
-| step | int1 | ff_1v7_hot | settling | 0.54445 us | met | 76 s |
-| step | int1 | ss_1v9_cold | settling | 1.1551 us | met | 80 s |
-| step | int1 | tt_passives_low | settling | 0.64355 us | met | 68 s |
-| step | int1 | tt_passives_high | settling | 0.96744 us | met | 76 s |
-| loopgain | int2 | ff_1v7_hot | pm1_ph1 | 73.245 deg | met | 16 s |
-| loopgain | int2 | ff_1v7_hot | pm1_ph2 | 76.619 deg | met | 16 s |
-| loopgain | int2 | ff_1v7_hot | pm2_ph1 | 71.899 deg | met | 16 s |
-| loopgain | int2 | ff_1v7_hot | pm2_ph2 | 77.932 deg | met | 16 s |
-| loopgain | int2 | ss_1v9_cold | pm1_ph1 | 82.319 deg | met | 13 s |
-| loopgain | int2 | ss_1v9_cold | pm1_ph2 | 84.325 deg | met | 13 s |
-| loopgain | int2 | ss_1v9_cold | pm2_ph1 | 74.066 deg | met | 13 s |
-| loopgain | int2 | ss_1v9_cold | pm2_ph2 | 78.662 deg | met | 13 s |
-| loopgain | int2 | tt_passives_low | pm1_ph1 | 75.432 deg | met | 17 s |
-| loopgain | int2 | tt_passives_low | pm1_ph2 | 78.587 deg | met | 17 s |
-| loopgain | int2 | tt_passives_low | pm2_ph1 | 71.002 deg | met | 17 s |
-| loopgain | int2 | tt_passives_low | pm2_ph2 | 76.958 deg | met | 17 s |
-| loopgain | int2 | tt_passives_high | pm1_ph1 | 79.327 deg | met | 15 s |
-| loopgain | int2 | tt_passives_high | pm1_ph2 | 81.683 deg | met | 15 s |
-| loopgain | int2 | tt_passives_high | pm2_ph1 | 73.98 deg | met | 15 s |
-| loopgain | int2 | tt_passives_high | pm2_ph2 | 78.706 deg | met | 15 s |
-| comp | comp (drawn) | ff_1v7_hot | decision_1mv | 3.9511 ns | met | 19 s |
-| comp | comp (drawn) | ss_1v9_cold | decision_1mv | 5.1708 ns | met | 20 s |
-| comp | comp (drawn) | tt_passives_low | decision_1mv | 4.3902 ns | met | 20 s |
-| comp | comp (drawn) | tt_passives_high | decision_1mv | 4.3902 ns | met | 19 s |
+| step | int1 | ff_1v7_hot | settling | 0.54445 us | met | 54 s |
+| step | int1 | ss_1v9_cold | settling | 1.1551 us | met | 45 s |
+| step | int1 | tt_passives_low | settling | 0.64355 us | met | 50 s |
+| step | int1 | tt_passives_high | settling | 0.96739 us | met | 51 s |
+| loopgain | int2 | ff_1v7_hot | pm1_ph1 | 73.245 deg | met | 14 s |
+| loopgain | int2 | ff_1v7_hot | pm1_ph2 | 76.619 deg | met | 14 s |
+| loopgain | int2 | ff_1v7_hot | pm2_ph1 | 71.899 deg | met | 14 s |
+| loopgain | int2 | ff_1v7_hot | pm2_ph2 | 77.932 deg | met | 14 s |
+| loopgain | int2 | ss_1v9_cold | pm1_ph1 | 82.319 deg | met | 12 s |
+| loopgain | int2 | ss_1v9_cold | pm1_ph2 | 84.325 deg | met | 12 s |
+| loopgain | int2 | ss_1v9_cold | pm2_ph1 | 74.066 deg | met | 12 s |
+| loopgain | int2 | ss_1v9_cold | pm2_ph2 | 78.662 deg | met | 12 s |
+| loopgain | int2 | tt_passives_low | pm1_ph1 | 75.432 deg | met | 14 s |
+| loopgain | int2 | tt_passives_low | pm1_ph2 | 78.587 deg | met | 14 s |
+| loopgain | int2 | tt_passives_low | pm2_ph1 | 71.002 deg | met | 14 s |
+| loopgain | int2 | tt_passives_low | pm2_ph2 | 76.958 deg | met | 14 s |
+| loopgain | int2 | tt_passives_high | pm1_ph1 | 79.327 deg | met | 11 s |
+| loopgain | int2 | tt_passives_high | pm1_ph2 | 81.683 deg | met | 11 s |
+| loopgain | int2 | tt_passives_high | pm2_ph1 | 73.98 deg | met | 11 s |
+| loopgain | int2 | tt_passives_high | pm2_ph2 | 78.706 deg | met | 11 s |
+| comp | comp (drawn) | ff_1v7_hot | decision_1mv | 3.9511 ns | met | 16 s |
+| comp | comp (drawn) | ss_1v9_cold | decision_1mv | 5.1708 ns | met | 14 s |
+| comp | comp (drawn) | tt_passives_low | decision_1mv | 4.3902 ns | met | 12 s |
+| comp | comp (drawn) | tt_passives_high | decision_1mv | 4.3902 ns | met | 14 s |
 | refsw | refsw (drawn) | ff_1v7_hot | plate_settling | 9.0797 ns | met | 8 s |
-| refsw | refsw (drawn) | ss_1v9_cold | plate_settling | 12.43 ns | met | 8 s |
-| refsw | refsw (drawn) | tt_passives_low | plate_settling | 9.3902 ns | met | 9 s |
-| refsw | refsw (drawn) | tt_passives_high | plate_settling | 11.434 ns | met | 9 s |
+| refsw | refsw (drawn) | ss_1v9_cold | plate_settling | 12.43 ns | met | 10 s |
+| refsw | refsw (drawn) | tt_passives_low | plate_settling | 9.3902 ns | met | 8 s |
+| refsw | refsw (drawn) | tt_passives_high | plate_settling | 11.434 ns | met | 8 s |
 | clkgen | clkgen (drawn) | ff_1v7_hot | phase_gap | 20.095 ns | met | 7 s |
-| clkgen | clkgen (drawn) | ss_1v9_cold | phase_gap | 20.802 ns | met | 8 s |
-| clkgen | clkgen (drawn) | tt_passives_low | phase_gap | 19.63 ns | met | 7 s |
-| clkgen | clkgen (drawn) | tt_passives_high | phase_gap | 22.673 ns | met | 8 s |
-| seqbuf | seqbuf (drawn) | ff_1v7_hot | delay_rst | 0.61373 ns | met | 3 s |
+| clkgen | clkgen (drawn) | ss_1v9_cold | phase_gap | 20.802 ns | met | 6 s |
+| clkgen | clkgen (drawn) | tt_passives_low | phase_gap | 19.63 ns | met | 6 s |
+| clkgen | clkgen (drawn) | tt_passives_high | phase_gap | 22.673 ns | met | 7 s |
+| seqbuf | seqbuf (drawn) | ff_1v7_hot | delay_rst | 0.61373 ns | met | 2 s |
 | seqbuf | seqbuf (drawn) | ss_1v9_cold | delay_rst | 0.61156 ns | met | 3 s |
 | seqbuf | seqbuf (drawn) | tt_passives_low | delay_rst | 0.61528 ns | met | 3 s |
-| seqbuf | seqbuf (drawn) | tt_passives_high | delay_rst | 0.61528 ns | met | 3 s |
-| wakeup | core (one flat extraction) | ff_1v7_hot | wake_up_drawn | 33.161 us | met | 89 s |
-| wakeup | core (one flat extraction) | ff_1v7_hot | decisions_wake_up_drawn | 0 | met | 89 s |
-| wakeup | core (one flat extraction) | ff_1v7_hot | latch_wake_up_drawn | 0 | met | 89 s |
-| wakeup | core (one flat extraction) | ss_1v9_cold | wake_up_drawn | 33.161 us | met | 97 s |
-| wakeup | core (one flat extraction) | ss_1v9_cold | decisions_wake_up_drawn | 0 | met | 97 s |
-| wakeup | core (one flat extraction) | ss_1v9_cold | latch_wake_up_drawn | 0 | met | 97 s |
-| wakeup | core (one flat extraction) | tt_passives_low | wake_up_drawn | 33.161 us | met | 94 s |
-| wakeup | core (one flat extraction) | tt_passives_low | decisions_wake_up_drawn | 0 | met | 94 s |
-| wakeup | core (one flat extraction) | tt_passives_low | latch_wake_up_drawn | 0 | met | 94 s |
-| wakeup | core (one flat extraction) | tt_passives_high | wake_up_drawn | 33.161 us | met | 95 s |
-| wakeup | core (one flat extraction) | tt_passives_high | decisions_wake_up_drawn | 0 | met | 95 s |
-| wakeup | core (one flat extraction) | tt_passives_high | latch_wake_up_drawn | 0 | met | 95 s |
-| wakeup | whole macro | ff_1v7_hot | wake_up | 33.346 us | met | 126 s |
-| wakeup | whole macro | ff_1v7_hot | dac_overlap_wakeup | 0 ns | met | 126 s |
-| wakeup | whole macro | ss_1v9_cold | wake_up | 33.345 us | met | 192 s |
-| wakeup | whole macro | ss_1v9_cold | dac_overlap_wakeup | 0 ns | met | 192 s |
-| wakeup | whole macro | tt_passives_low | wake_up | 33.346 us | met | 206 s |
-| wakeup | whole macro | tt_passives_low | dac_overlap_wakeup | 0 ns | met | 206 s |
-| wakeup | whole macro | tt_passives_high | wake_up | 33.346 us | met | 212 s |
-| wakeup | whole macro | tt_passives_high | dac_overlap_wakeup | 0 ns | met | 212 s |
-| density | whole macro | ff_1v7_hot | ones_density | 0.745 | met | 739 s |
-| density | whole macro | ff_1v7_hot | model_agreement | 0 | met | 739 s |
-| density | whole macro | ff_1v7_hot | decisions_density | 0 | met | 739 s |
-| density | whole macro | ff_1v7_hot | latch_density | 0 | met | 739 s |
-| density | whole macro | ff_1v7_hot | dac_overlap_density | 0 ns | met | 739 s |
-| density | whole macro | ss_1v9_cold | ones_density | 0.745 | met | 859 s |
-| density | whole macro | ss_1v9_cold | model_agreement | 0.005 | met | 859 s |
-| density | whole macro | ss_1v9_cold | decisions_density | 0 | met | 859 s |
-| density | whole macro | ss_1v9_cold | latch_density | 0 | met | 859 s |
-| density | whole macro | ss_1v9_cold | dac_overlap_density | 0 ns | met | 859 s |
-| density | whole macro | tt_passives_low | ones_density | 0.75 | met | 745 s |
-| density | whole macro | tt_passives_low | model_agreement | 0 | met | 745 s |
-| density | whole macro | tt_passives_low | decisions_density | 0 | met | 745 s |
-| density | whole macro | tt_passives_low | latch_density | 0 | met | 745 s |
-| density | whole macro | tt_passives_low | dac_overlap_density | 0 ns | met | 745 s |
-| density | whole macro | tt_passives_high | ones_density | 0.75 | met | 787 s |
-| density | whole macro | tt_passives_high | model_agreement | 0 | met | 787 s |
-| density | whole macro | tt_passives_high | decisions_density | 0 | met | 787 s |
-| density | whole macro | tt_passives_high | latch_density | 0 | met | 787 s |
-| density | whole macro | tt_passives_high | dac_overlap_density | 0 ns | met | 787 s |
+| seqbuf | seqbuf (drawn) | tt_passives_high | delay_rst | 0.61528 ns | met | 2 s |
+| wakeup | core (one flat extraction) | ff_1v7_hot | wake_up_drawn | 33.161 us | met | 54 s |
+| wakeup | core (one flat extraction) | ff_1v7_hot | decisions_wake_up_drawn | 0 | met | 54 s |
+| wakeup | core (one flat extraction) | ff_1v7_hot | latch_wake_up_drawn | 0 | met | 54 s |
+| wakeup | core (one flat extraction) | ss_1v9_cold | wake_up_drawn | 33.161 us | met | 55 s |
+| wakeup | core (one flat extraction) | ss_1v9_cold | decisions_wake_up_drawn | 0 | met | 55 s |
+| wakeup | core (one flat extraction) | ss_1v9_cold | latch_wake_up_drawn | 0 | met | 55 s |
+| wakeup | core (one flat extraction) | tt_passives_low | wake_up_drawn | 33.161 us | met | 64 s |
+| wakeup | core (one flat extraction) | tt_passives_low | decisions_wake_up_drawn | 0 | met | 64 s |
+| wakeup | core (one flat extraction) | tt_passives_low | latch_wake_up_drawn | 0 | met | 64 s |
+| wakeup | core (one flat extraction) | tt_passives_high | wake_up_drawn | 33.161 us | met | 52 s |
+| wakeup | core (one flat extraction) | tt_passives_high | decisions_wake_up_drawn | 0 | met | 52 s |
+| wakeup | core (one flat extraction) | tt_passives_high | latch_wake_up_drawn | 0 | met | 52 s |
+| wakeup | whole macro | ff_1v7_hot | wake_up | 33.346 us | met | 163 s |
+| wakeup | whole macro | ff_1v7_hot | dac_overlap_wakeup | 0 ns | met | 163 s |
+| wakeup | whole macro | ss_1v9_cold | wake_up | 33.345 us | met | 179 s |
+| wakeup | whole macro | ss_1v9_cold | dac_overlap_wakeup | 0 ns | met | 179 s |
+| wakeup | whole macro | tt_passives_low | wake_up | 33.346 us | met | 129 s |
+| wakeup | whole macro | tt_passives_low | dac_overlap_wakeup | 0 ns | met | 129 s |
+| wakeup | whole macro | tt_passives_high | wake_up | 33.346 us | met | 152 s |
+| wakeup | whole macro | tt_passives_high | dac_overlap_wakeup | 0 ns | met | 152 s |
+| density | whole macro | ff_1v7_hot | ones_density | 0.745 | met | 566 s |
+| density | whole macro | ff_1v7_hot | model_agreement | 0 | met | 566 s |
+| density | whole macro | ff_1v7_hot | decisions_density | 0 | met | 566 s |
+| density | whole macro | ff_1v7_hot | latch_density | 0 | met | 566 s |
+| density | whole macro | ff_1v7_hot | dac_overlap_density | 0 ns | met | 566 s |
+| density | whole macro | ss_1v9_cold | ones_density | 0.745 | met | 597 s |
+| density | whole macro | ss_1v9_cold | model_agreement | 0.005 | met | 597 s |
+| density | whole macro | ss_1v9_cold | decisions_density | 0 | met | 597 s |
+| density | whole macro | ss_1v9_cold | latch_density | 0 | met | 597 s |
+| density | whole macro | ss_1v9_cold | dac_overlap_density | 0 ns | met | 597 s |
+| density | whole macro | tt_passives_low | ones_density | 0.75 | met | 572 s |
+| density | whole macro | tt_passives_low | model_agreement | 0 | met | 572 s |
+| density | whole macro | tt_passives_low | decisions_density | 0 | met | 572 s |
+| density | whole macro | tt_passives_low | latch_density | 0 | met | 572 s |
+| density | whole macro | tt_passives_low | dac_overlap_density | 0 ns | met | 572 s |
+| density | whole macro | tt_passives_high | ones_density | 0.75 | met | 576 s |
+| density | whole macro | tt_passives_high | model_agreement | 0 | met | 576 s |
+| density | whole macro | tt_passives_high | decisions_density | 0 | met | 576 s |
+| density | whole macro | tt_passives_high | latch_density | 0 | met | 576 s |
+| density | whole macro | tt_passives_high | dac_overlap_density | 0 ns | met | 576 s |
 
 ## Failed or not run
 
 Nothing failed, and every run finished.
 
-The 40 runs took 14.3 minutes of wall time.
+The 40 runs took 10.3 minutes of wall time.

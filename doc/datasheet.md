@@ -69,7 +69,7 @@ The wakeup bench at tt in the CI run below (every block extracted): en rises at 
 
 ## Results
 
-From `signoff run` on every configuration in signoff/ in `.ci/run` on a clean clone of commit 4aabb93 (73 minutes of wall time and 224.5 CPU-minutes on this machine's 8 cores; every configuration SIGNOFF PASS). The two runs before it, of commits 7c65344 and 11f876f with the MIM units and the core's flat extraction unmerged, gave the same figure in every row but main_tt (89.9 dB there: the loop is chaotic, so any change in the numbers gives another bit pattern) and the density samples' range (0.745 to 0.750 there: the merged MIM groups draw one mismatch a group). Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: the macro's transistors with every block extracted and merged (signoff/iglarn.toml), a drawn block's extraction in its own configuration, the core's flat extraction, merged (signoff/core.toml), an OTA placed from its schematic, the model, the RTL in Icarus, or the flow's routed netlist.
+From `signoff run` on every configuration in signoff/ in `.ci/run` on a clean clone of commit 1e4688d (76 minutes of wall time and 216.0 CPU-minutes on this machine's 8 cores; every configuration SIGNOFF PASS). A run of commit 4aabb93, with the same circuits and benches, gave the same figure in every row in 73 minutes and 224.5 CPU-minutes. The two runs before those, of commits 7c65344 and 11f876f with the MIM units and the core's flat extraction unmerged, gave the same figure in every row but main_tt (89.9 dB there: the loop is chaotic, so any change in the numbers gives another bit pattern) and the density samples' range (0.745 to 0.750 there: the merged MIM groups draw one mismatch a group). Each figure is the worst over tt, ss_cold, ss_hot and ff_hot unless the row names a corner. The source column says where it comes from: the macro's transistors with every block extracted and merged (signoff/iglarn.toml), a drawn block's extraction in its own configuration, the core's flat extraction, merged (signoff/core.toml), an OTA placed from its schematic, the model, the RTL in Icarus, or the flow's routed netlist.
 
 | Row | What | Limit | Worst figure | At | Source |
 |---|---|---|---|---|---|
@@ -259,16 +259,16 @@ Every whole-macro bench runs at ngspice's default reltol of 1e-3, with the trtol
 
 The benches simulate each drawn block's extraction with its identical parallel transistors and MIM units merged (`make extract`): one instance with m and mult (m and mf for a MIM) equal to the count, each device's geometry kept, and the dummies with all terminals on one net dropped. The core's wake-up row simulates its flat extraction merged the same way. Against Magic's netlists this gives the same settling at four corners within 0.02%, the same density run and the same wake-up, and a cycle costs 21% less for the transistors and another 5.8% for the MIM units (design notes, Run time).
 
-signoff starts a configuration's runs in the order of its limits' rows, which list main_tt first and the density rows next, so the sine record starts at once; `make test` runs iglarn.toml in the background and the block configurations one after another beside it, each with signoff's default cores and all at one priority. Run times in the last CI run (`.ci/run` on a clean clone of commit 4aabb93, 8 cores), each from its run folder's first file to its last, and in the two before it (commits 7c65344 and 11f876f, the MIM units and the core unmerged, the block configurations at nice 10):
+signoff starts a configuration's runs in the order of its limits' rows, which list main_tt first and the density rows next, so the sine record starts at once; `make test` runs iglarn.toml in the background and the block configurations one after another beside it, each with signoff's default cores and all at one priority. Run times in the last two CI runs (`.ci/run` on clean clones of commits 1e4688d and 4aabb93, 8 cores), each from its run folder's first file to its last, and in the two before them (commits 7c65344 and 11f876f, the MIM units and the core unmerged, the block configurations at nice 10):
 
-| Bench | Corners and samples | Time a run, 4aabb93 | Time a run, 7c65344; 11f876f |
+| Bench | Corners and samples | Time a run, 1e4688d; 4aabb93 | Time a run, 7c65344; 11f876f |
 |---|---|---|---|
-| sine (2048 cycles after valid) | tt | 71.5 minutes (4276 s of ngspice analysis) | 63.9 minutes (3817 s); 88.2 minutes (5292 s) |
-| density (231 cycles, with the model at the corners) | 4 corners and 5 mismatch samples | 9.5 to 14.3 minutes | 7.1 to 11.6 minutes; 13.6 to 14.7 minutes |
-| power, wakeup, cmstep, powerdown | tt; 4 corners; 4 corners; 4 corners at 85 C | 4.7, 2.6 to 2.9, 2.0 to 2.3 and 0.9 to 1.0 minutes | 3.2, 1.6 to 1.8, 1.5 to 1.7 and 0.5 to 0.7 minutes, in the first |
-| core's wake-up (signoff/core.toml, flat extraction, 56 µs) | 4 corners | 76 s together (44 s alone at ss_cold) | 11.5 to 12.4 minutes; 13.8 to 15.1 minutes, at nice 10 (59 s alone at ss_cold) |
-| int1's step (signoff/int1.toml) | 4 corners | 147 s together | 11.3 to 11.7 minutes at nice 10, in the first |
+| sine (2048 cycles after valid) | tt | 74.4 minutes (4459 s of ngspice analysis); 71.5 minutes (4276 s) | 63.9 minutes (3817 s); 88.2 minutes (5292 s) |
+| density (231 cycles, with the model at the corners) | 4 corners and 5 mismatch samples | 9.5 to 12.6 minutes; 9.5 to 14.3 minutes | 7.1 to 11.6 minutes; 13.6 to 14.7 minutes |
+| power, wakeup, cmstep, powerdown | tt; 4 corners; 4 corners; 4 corners at 85 C | 3.9, 2.2 to 2.6, 2.0 to 2.5 and 0.7 minutes, in the last | 3.2, 1.6 to 1.8, 1.5 to 1.7 and 0.5 to 0.7 minutes, in the first |
+| core's wake-up (signoff/core.toml, flat extraction, 56 µs) | 4 corners | 93 s; 76 s, the four together (44 s alone at ss_cold) | 11.5 to 12.4 minutes; 13.8 to 15.1 minutes, at nice 10 (59 s alone at ss_cold) |
+| int1's step (signoff/int1.toml) | 4 corners | 126 s; 147 s, the four together | 11.3 to 11.7 minutes at nice 10, in the first |
 
 The sine run is longer than the plan's 20 minutes and its 30-minute longest run. It stays on the pending list as sine_run_time, unmet after three recorded attempts (looser tolerances, forced steps at each decision, and the clock generator's rewrite; see the design notes, Run time). Two causes were measured: the machine (the review's machine ran the landed deck's 40-cycle window in 47.7 s of CPU, this one in 80 to 84 s, and this machine's own speed moves by half between runs), and the extractions, which made a cycle 21% dearer when int2, the comparator and the DAC were drawn (401 s against 331 s for the density run on the review's machine) until their parallel devices were merged. With every block drawn and its transistors merged the 40-cycle window took 50.9 s of ngspice analysis at tt alone (`make cycles`), against 61.5 s with the signal path alone drawn.
 
-The last CI run took 73 minutes of wall time on this machine's 8 cores and 224.5 CPU-minutes, within the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn. The two before it took 66 and 91 minutes and 184.9 and 264.3 CPU-minutes. All nine configurations ended in SIGNOFF PASS in all three, with every planted fault caught.
+The last CI run took 76 minutes of wall time on this machine's 8 cores and 216.0 CPU-minutes, and the one before it 73 minutes and 224.5 CPU-minutes, within the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn. The two before those took 66 and 91 minutes and 184.9 and 264.3 CPU-minutes. All nine configurations ended in SIGNOFF PASS in all four, with every planted fault caught.

@@ -75,34 +75,34 @@ A cycle costs 21% less (1.58 s against 2.00 s, the lower of each pair). This mac
 
 **signoff extract wrote the merged core back.** With core.toml's extracted key pointing at the merged core, `signoff extract` wrote that netlist into build/extracted/core.spice ("extracted by the project"), and the next merge refused its m. The key now reads a [vars] entry, which make extract empties (`-D merged=`) so that Magic's netlist is written first.
 
-**This machine's speed drifts by half within minutes.** The same 40-cycle window on the same netlists took 83.5 s of analysis and, 15 minutes later, 65.8 s, each with one other run beside it; the pair above ran side by side so that both saw the same machine. A 240-cycle window took 1.29 ms an iteration against 1.32 ms for the 40-cycle window beside it, so a long record costs no more a cycle than a short one. `option bypass=0` gave the same 63,171 iterations as the default: ngspice's device bypass does not act in these runs, and no bench sets it.
+**This machine's speed drifts by a quarter within minutes.** The same 40-cycle window on the same netlists took 83.5 s of analysis and, 15 minutes later, 65.8 s, each with one other run beside it; the pair above ran side by side so that both saw the same machine. A 240-cycle window took 1.29 ms an iteration against 1.32 ms for the 40-cycle window beside it, so a long record costs no more a cycle than a short one. `option bypass=0` gave the same 63,171 iterations as the default: ngspice's device bypass does not act in these runs, and no bench sets it.
 
 **d_cosim reports a time behind its own.** Some runs print `XSPICE time is behind vtime` once or twice: Icarus had run to a time point that ngspice then rejected, and it cannot step back. The gaps seen were 30 to 72 ps, under the sequencer's 1 ns time unit, and the 88.5 dB run printed it too.
 
 ## Budget
 
-Counted from the last CI run (`.ci/run` on a clean clone of commit 4aabb93 with an empty HOME, this machine's 8 cores): 73 minutes of wall time and 224.5 CPU-minutes, against the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn; all nine configurations ended in SIGNOFF PASS. The runs before it, of commits 7c65344 and 11f876f (the MIM units and the core then unmerged, and the block configurations at nice 10), took 66 and 91 minutes and 184.9 and 264.3 CPU-minutes with the same figures: this machine's speed moves by half between runs, and this run's density records (12.9 to 14.3 minutes) ran as slowly as those of the 91-minute run (13.6 to 14.7). Count the next change against all three.
+Counted from the last CI run (`.ci/run` on a clean clone of commit 1e4688d with an empty HOME, this machine's 8 cores): 76 minutes of wall time and 216.0 CPU-minutes, against the plan's 90 minutes and 280 CPU-minutes with every block and the core drawn; all nine configurations ended in SIGNOFF PASS. The run before it, of commit 4aabb93 (the same circuits and benches), took 73 minutes and 224.5 CPU-minutes with the same figures. The runs of commits 7c65344 and 11f876f (the MIM units and the core then unmerged, and the block configurations at nice 10) took 66 and 91 minutes and 184.9 and 264.3 CPU-minutes: this machine's speed moves by half between runs, and the density records of 4aabb93 (9.5 to 14.3 minutes) ran about as slowly as those of the 91-minute run (13.6 to 14.7). Count the next change against all four.
 
 | Part | Wall time | Note |
 |---|---|---|
 | install, build, tests, extraction | under a minute | before any configuration starts |
-| signoff/iglarn.toml | 72 min 49 s | the sine record sets it |
-| sine record alone in it | 71.5 minutes | 4276 s of ngspice analysis over 2081 cycles (3,303,924 iterations) |
-| density records (9) | 12.9 to 14.3 minutes at the corners and the first three samples, 9.5 to 9.7 at the last two | the model at the four corners adds seconds |
-| power, wakeup, cmstep, powerdown | 4.7, 2.6 to 2.9, 2.0 to 2.3, 0.9 to 1.0 minutes a run | from each run folder's first file to its last |
-| iglarn's faults (kick_on_enable_bar, seq_discard_off_by_one, cs2b_sides_halved) | 74 s together | after the sine record, at the end; two of them rebuild every layout and extraction |
-| signoff/clkgen.toml | 5 s | the block configurations run one after another beside iglarn.toml, in this order |
-| signoff/comp.toml | 22 s | |
-| signoff/core.toml | 1 min 31 s | its four wake-ups 76 s together on the merged flat extraction (44 s alone at ss_cold), DRC 17 s, its fault core_v1_crossed 14 s |
-| signoff/ibias.toml | 11 s | |
-| signoff/int1.toml | 2 min 38 s | its step bench 147 s for four corners beside the records, its fault rz_well_floating 10 s |
-| signoff/int2.toml | 24 s | |
-| signoff/refsw.toml | 15 s | |
-| signoff/seqbuf.toml | 11 s | |
+| signoff/iglarn.toml | 75 min 59 s | the sine record sets it |
+| sine record alone in it | 74.4 minutes | 4459 s of ngspice analysis over 2081 cycles (3,303,924 iterations) |
+| density records (9) | 11.6 to 12.6 minutes at the corners and the first three samples, 9.5 to 9.9 at the last two | the model at the four corners adds seconds |
+| power, wakeup, cmstep, powerdown | 3.9, 2.2 to 2.6, 2.0 to 2.5, 0.7 minutes a run | from each run folder's first file to its last |
+| iglarn's faults (kick_on_enable_bar, seq_discard_off_by_one, cs2b_sides_halved) | 80 s together | after the sine record, at the end; two of them rebuild every layout and extraction |
+| signoff/clkgen.toml | 7 s | the block configurations run one after another beside iglarn.toml, in this order |
+| signoff/comp.toml | 29 s | |
+| signoff/core.toml | 1 min 48 s | its four wake-ups 93 s together on the merged flat extraction (44 s alone at ss_cold), DRC 20 s, its fault core_v1_crossed 14 s |
+| signoff/ibias.toml | 10 s | |
+| signoff/int1.toml | 2 min 15 s | its step bench 126 s for four corners beside the records, its fault rz_well_floating 8 s |
+| signoff/int2.toml | 22 s | |
+| signoff/refsw.toml | 13 s | |
+| signoff/seqbuf.toml | 10 s | |
 
 The new rows' benches, alone (`signoff sim` at each corner, and at the crossings): startup_drawn 4 to 5 s a corner, phase_gap 5 to 8 s, delay_rst 2 to 3 s, wake_up_drawn 44 s at ss_cold, its slowest corner, ngspice's load of the kit included.
 
-The cost of a cycle on this machine: 50.9 s of ngspice analysis for the 40-cycle window of `make cycles` at tt with every block drawn and merged (the MIM units unmerged), against 61.5 s with the signal path alone drawn; merging the MIM units took 5.8% off a window (Run time). The whole-macro records hold about 4,800 cycles in the run (sine 2,081, density 9 × 231, power 97, wakeup 4 × 56, cmstep 4 × 51, powerdown 4 × 27) and the core's wake-ups 4 × 14 cycles; the rest of the CPU is their loss while every core is busy, the OTA, step, offset and loop-gain decks, the flow, and each configuration's DRC, LVS and extraction. Below about 180 CPU-minutes a 2-core machine would also finish within CI's cut-off: this run used 44.5 CPU-minutes more, the first of the three 4.9 more, and no run on a 2-core machine was made.
+The cost of a cycle on this machine: 50.9 s of ngspice analysis for the 40-cycle window of `make cycles` at tt with every block drawn and merged (the MIM units unmerged), against 61.5 s with the signal path alone drawn; merging the MIM units took 5.8% off a window (Run time). The whole-macro records hold about 4,800 cycles in the run (sine 2,081, density 9 × 231, power 97, wakeup 4 × 56, cmstep 4 × 51, powerdown 4 × 27) and the core's wake-ups 4 × 14 cycles; the rest of the CPU is their loss while every core is busy, the OTA, step, offset and loop-gain decks, the flow, and each configuration's DRC, LVS and extraction. Below about 180 CPU-minutes a 2-core machine would also finish within CI's cut-off: this run used 36.0 CPU-minutes more, the first of the four 4.9 more, and no run on a 2-core machine was made.
 
 ## Benches
 
