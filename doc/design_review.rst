@@ -238,7 +238,7 @@ Review of the finished specification
      - The core cannot pass LVS as planned: vssa and vssd share the substrate, and the top holds XSPICE elements and ideal wire loads.
      - blocking
      - design/core.spice holds every analog block and the logic buffers with no XSPICE or ideal element, and design/seq.spice only the bridges and d_cosim. seqbuf's cell carries 81/53 over its area, so vssd keeps its own net in every copy, and the core keeps parasitics "c".
-     - lvs of the core (signoff/core.toml); the fault core_v1_crossed, which lvs catches
+     - lvs of the core (signoff/core.toml); the fault core_v1_crossed, which the core's extraction in make extract refuses
    * - 33
      - The CPU budget did not close with every block drawn, because the model's fault reran four transistor records.
      - blocking

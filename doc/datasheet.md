@@ -124,7 +124,7 @@ powerdown_vddd, powerdown_vcm, decision_1mv, plate_settling, phase_gap, delay_rs
 | cs2b_sides_halved | Cs2b drawn with half the sides of the 0.25 pF unit, a quarter of its area, in the netlist that int2's layout is drawn from | sndr, on the rebuilt and extracted int2 (20.4 to 33.9 dB in the model over the corners) |
 | seq_discard_off_by_one | valid compares its count with one less than the discard count | logic_failures |
 | rz_well_floating | The M8 and M10 well of the drawn int1 left floating | LVS of int1 (signoff/int1.toml) |
-| core_v1_crossed | int2's two inputs swapped between v1p and v1n in layout/core.py's net table | LVS of the core (signoff/core.toml) |
+| core_v1_crossed | int2's two inputs swapped between v1p and v1n in layout/core.py's net table | `make extract`, whose match of the core's layout to its schematic refuses it before any netlist is made (signoff/core.toml) |
 
 The crossings of the specification's ranges (ff at 1.7 V and 85 C, ss at 1.9 V and -40 C, tt with low and high passives) are in [crossings](crossings.md), from `make crossings` on the design as it stands here (every block drawn): each block's shortest bench, the own benches of comp, refsw, clkgen and seqbuf on their drawn blocks, the core's wake-up on its flat extraction, and the 231-cycle density record with the model's agreement met every row there.
 

@@ -93,7 +93,7 @@ Counted from the last CI run (`.ci/run` on a clean clone of commit 1e4688d with 
 | iglarn's faults (kick_on_enable_bar, seq_discard_off_by_one, cs2b_sides_halved) | 80 s together | after the sine record, at the end; two of them rebuild every layout and extraction |
 | signoff/clkgen.toml | 7 s | the block configurations run one after another beside iglarn.toml, in this order |
 | signoff/comp.toml | 29 s | |
-| signoff/core.toml | 1 min 48 s | its four wake-ups 93 s together on the merged flat extraction (44 s alone at ss_cold), DRC 20 s, its fault core_v1_crossed 14 s |
+| signoff/core.toml | 1 min 48 s | its four wake-ups 93 s together on the merged flat extraction (44 s alone at ss_cold), DRC 20 s, its fault core_v1_crossed 14 s (then caught by lvs after make layout; it now rebuilds every netlist, about 50 s) |
 | signoff/ibias.toml | 10 s | |
 | signoff/int1.toml | 2 min 15 s | its step bench 126 s for four corners beside the records, its fault rz_well_floating 8 s |
 | signoff/int2.toml | 22 s | |
@@ -113,6 +113,8 @@ The cost of a cycle on this machine: 50.9 s of ngspice analysis for the 40-cycle
 **The core's wake-up row needed a bench of its own length.** The wakeup deck runs 219.5 µs (a wake-up, the glitch after valid and a second wake-up): 2 minutes 15 s at tt on the core's flat extraction, against the minute a corner that a drawn block's row may take. The core runs benches/wakeup_core.sp instead, the same stimulus and probes for one wake-up and the first running cycles, to 56 µs: 45 s at ff_hot beside other runs. Its post script checks those cycles' decisions as well.
 
 **The plots' titles named each extracted block as a schematic too.** signoff's cells.spice opens each extracted cell with its view and then its bare name, and benches/post/plot_benches.py counted every bare name as a schematic, so the datasheet's plots read "int1, int2, comp, refsw extracted; int1, int2, comp, refsw, ibias, clkgen, seqbuf schematic". A bare name now counts only where the cell was not extracted, with a test on such a file.
+
+**The core's layout fault left the simulated netlist behind.** Once core.toml simulated the merged flat extraction, core_v1_crossed still rebuilt only the layout, so the wake-up row ran the clean netlist under the fault. With `make layout extract` as its build, the fault's build failed, which signoff counts as no catch: `signoff extract` refuses a layout that does not match its schematic. The fault now rebuilds the layout and runs `make extract` as its command, which must fail with "the layout does not match the schematic".
 
 **The spectrum plot still said "signal path extracted".** `benches/post/plot_spectrum.py` typed its title, which became wrong once every block was drawn. It now names the corner and each cell's view from the run folder's files, as the other plots do, and fails where they are missing, with a test.
 
